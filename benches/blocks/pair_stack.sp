@@ -1,0 +1,43 @@
+pair_stack: VSG(p) + VGS(n) + Vswitch + Vdsat(tail) at the enabled operating point
+.include cells/tank_coil.spice
+
+vsupply vdd 0 {vdd}
+vbench bench 0 1.8
+ireference bench iref 20u
+rreference bench iref 10meg
+ven en 0 {vdd}
+vamp3 amp3 0 {vdd}
+vamp0 amp0 0 0
+vamp1 amp1 0 0
+vamp2 amp2 0 0
+
+xpair tankp tankn tail vdd 0 vco_pair
+xtail tail nbias iref en amp0 amp1 amp2 amp3 vdd 0 vco_tail
+xcoil tankp tankn tankcm tank_coil
+
+.control
+op
+let vsg_p = v(vdd) - v(tankp)
+let vgs_n = v(tankp) - v(tail)
+let v_switch = v(tail) - v(xtail.rail)
+let vdsat_tail = @m.xtail.xu01.msky130_fd_pr__nfet_01v8[vdsat]
+let stack = vsg_p + vgs_n + v_switch + vdsat_tail
+let margin = v(vdd) - stack
+let vsg_p_mv = 1e3 * vsg_p
+let vgs_n_mv = 1e3 * vgs_n
+let v_switch_mv = 1e3 * v_switch
+let vdsat_tail_mv = 1e3 * vdsat_tail
+let stack_mv = 1e3 * stack
+let margin_mv = 1e3 * margin
+let tail_mv = 1e3 * v(tail)
+let i_tail_ua = -1e6 * i(vsupply)
+echo "vsg_p_mv = $&vsg_p_mv"
+echo "vgs_n_mv = $&vgs_n_mv"
+echo "v_switch_mv = $&v_switch_mv"
+echo "vdsat_tail_mv = $&vdsat_tail_mv"
+echo "stack_mv = $&stack_mv"
+echo "margin_mv = $&margin_mv"
+echo "tail_mv = $&tail_mv"
+echo "i_tail_ua = $&i_tail_ua"
+.endc
+.end

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Post step of the startup_cm bench: start-up figures and a plot of the common mode and envelope."""
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from mysid import measure  # noqa: E402
+
+ENABLE_50 = 2.05e-9
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    data = numpy.loadtxt(folder / "startup.txt")
+    time, common, tank = data[:, 0], data[:, 1], data[:, 3]
+    startup = measure.startup_time(time, tank, ENABLE_50)
+    final_cm = numpy.mean(common[time > time[-1] - 10e-9])
+    away = numpy.nonzero(numpy.abs(common - final_cm) > 0.02)[0]
+    settle = time[away[-1]] - ENABLE_50 if away.size else 0.0
+    print(f"startup_ns = {startup * 1e9:.4g}")
+    print(f"cm_settle_ns = {settle * 1e9:.4g}")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    peaks_time, peaks = measure.envelope(time, tank)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    top.plot(time * 1e9, common, color="tab:blue")
+    top.axhline(final_cm, color="0.6", lw=0.8)
+    top.set_ylabel("tank common mode (V)")
+    bottom.semilogy(peaks_time * 1e9, peaks * 1e3, color="black")
+    bottom.axvline((ENABLE_50 + startup) * 1e9, color="tab:red", lw=0.8, label=f"start-up {startup * 1e9:.1f} ns")
+    bottom.set_ylabel("envelope (mV, peak diff.)")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=8)
+    top.set_title(f"Start-up from the disabled state, schematic, {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(Path.cwd() / "doc" / f"startup_{corner}.png")
+
+
+if __name__ == "__main__":
+    main()

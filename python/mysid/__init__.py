@@ -1,0 +1,1 @@
+"""Trim procedure and waveform measurements for the mysid-tank VCO."""

@@ -1,0 +1,255 @@
+"""Production trim: band code for 2.45 GHz at 0.9 V tuning, then amp code for 300 mV."""
+import dataclasses
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+from .measure import MeasurementError
+from .ngspice import NgSpice, SimulationError
+
+TARGET_HZ = 2.45e9
+TARGET_AMPLITUDE = 0.300
+MID_CODE = 8
+FIT_CODES = (3, 12)
+CODES = range(16)
+UNITS_AT_CODE_0 = 16  # tail current is Iu (16 + amp code)
+
+# DETECTOR
+# det - detref at 300 mV peak differential and its slope, from the detector
+# block bench at tt (signoff sim benches/blocks.toml detector_transfer --corner tt)
+DETECTOR_AT_TARGET = 0.072839
+DETECTOR_SLOPE = 0.36232
+# about 60 to 450 mV of amplitude; below it the tank is taken as dead
+DETECTOR_RANGE = (0.010, 0.135)
+
+
+class TrimError(RuntimeError):
+    def __init__(self, step, message):
+        super().__init__(f"step {step}: {message}")
+        self.step = step
+
+
+@dataclasses.dataclass
+class Record:
+    """One run: differential tank and buffer voltages, detector reading, enable time."""
+    time: object
+    tank: object
+    buffer: object
+    detector: object
+    enable_time: float
+
+
+@dataclasses.dataclass
+class Result:
+    band_code: int
+    amp_code: int
+    untrimmed_err_mhz: float
+    freq_err_mhz: float
+    amp_mv: float
+    det_mv: float
+    buf_mv: float
+    startup_ns: float
+    predicted_code: float
+    clamped: bool
+    measured: dict
+
+    def lines(self):
+        names = ("untrimmed_err_mhz", "freq_err_mhz", "band_code", "amp_code", "amp_mv", "det_mv", "buf_mv", "startup_ns")
+        return [f"{name} = {getattr(self, name):.6g}" for name in names]
+
+
+# PROCEDURE
+
+def amplitude_from_detector(reading):
+    """Tank amplitude for a det - detref reading, from the detector's line at 300 mV."""
+    low, high = DETECTOR_RANGE
+    if not (math.isfinite(reading) and low <= reading <= high):
+        raise MeasurementError(f"detector reading {reading * 1e3:.1f} mV is outside {low * 1e3:.0f} to {high * 1e3:.0f} mV")
+    return TARGET_AMPLITUDE + (reading - DETECTOR_AT_TARGET) / DETECTOR_SLOPE
+
+
+def amp_code_for(amplitude, code, other=None):
+    """The amp code that moves the amplitude to the target.
+
+    With one reading the amplitude is taken as proportional to the tail current.
+    With a second (amplitude, code) pair the line through both is used, since
+    the pair leaves the current-limited regime at high current.
+    """
+    if not (math.isfinite(amplitude) and amplitude > 0):
+        raise MeasurementError(f"amplitude {amplitude!r} can't set the current")
+    wanted = (UNITS_AT_CODE_0 + code) * TARGET_AMPLITUDE / amplitude - UNITS_AT_CODE_0
+    if other is not None and other[1] != code:
+        slope = (other[0] - amplitude) / (other[1] - code)
+        if slope > 0:
+            wanted = code + (TARGET_AMPLITUDE - amplitude) / slope
+    return min(max(int(round(wanted)), CODES[0]), CODES[-1])
+
+
+def predict_band(code_a, freq_a, code_b, freq_b):
+    """Band code for the target, with 1/f^2 linear in the code. Returns (exact, clamped code, was clamped)."""
+    for value in (freq_a, freq_b):
+        measure.finite("frequency", value)
+        if value <= 0:
+            raise MeasurementError(f"frequency {value!r} is not positive")
+    if code_a == code_b:
+        raise MeasurementError("the fit needs two different codes")
+    y_a, y_b = freq_a ** -2, freq_b ** -2
+    slope = (y_b - y_a) / (code_b - code_a)
+    if slope == 0:
+        raise MeasurementError("the frequency does not move with the band code")
+    exact = code_a + (TARGET_HZ ** -2 - y_a) / slope
+    code = min(max(int(round(exact)), CODES[0]), CODES[-1])
+    return exact, code, not (CODES[0] <= round(exact) <= CODES[-1])
+
+
+def nearest(frequencies):
+    """The code whose frequency lies nearest the target; the lower code on a tie."""
+    if not frequencies:
+        raise MeasurementError("no frequency to choose from")
+    return min(sorted(frequencies), key=lambda code: abs(frequencies[code] - TARGET_HZ))
+
+
+def neighbours(code):
+    return [one for one in (code - 1, code, code + 1) if one in CODES]
+
+
+def trim(circuit):
+    """Run steps 1 to 6 against a circuit that has oscillate(band, amp) and start(band, amp)."""
+    measured = {}
+
+    def frequency_at(step, band, amp):
+        key = (band, amp)
+        if key not in measured:
+            try:
+                record = circuit.oscillate(band, amp)
+                measured[key] = measure.finite("frequency", measure.frequency(record.time, record.tank))
+            except (MeasurementError, SimulationError) as error:
+                raise TrimError(step, f"band {band}, amp {amp}: {error}") from error
+        return measured[key]
+
+    def detector_at(step, band, amp):
+        try:
+            record = circuit.oscillate(band, amp, settle=True)
+            end = record.time[-1]
+            reading = measure.mean(record.time, record.detector, end - 3e-9, end)
+            measured.setdefault((band, amp), measure.finite("frequency", measure.frequency(record.time, record.tank)))
+            return amplitude_from_detector(reading)
+        except (MeasurementError, SimulationError) as error:
+            raise TrimError(step, f"band {band}, amp {amp}: {error}") from error
+
+    # 1: amp preset at mid codes
+    first = detector_at(1, MID_CODE, MID_CODE)
+    amp = amp_code_for(first, MID_CODE)
+    untrimmed = measured[(MID_CODE, MID_CODE)]
+
+    # 2, 3: two codes and the fit
+    fit = [(code, frequency_at(2, code, amp)) for code in FIT_CODES]
+    try:
+        exact, predicted, clamped = predict_band(*fit[0], *fit[1])
+    except MeasurementError as error:
+        raise TrimError(3, str(error)) from error
+
+    # 4: the prediction and its neighbours
+    band = nearest({code: frequency_at(4, code, amp) for code in neighbours(predicted)})
+
+    # 5: amp code at the kept band, then the band again if the amp code moved
+    final_amp = amp_code_for(detector_at(5, band, amp), amp, (first, MID_CODE))
+    if final_amp != amp:
+        amp = final_amp
+        band = nearest({code: frequency_at(5, code, amp) for code in neighbours(band)})
+
+    # 6: start-up from the disabled state
+    try:
+        record = circuit.start(band, amp)
+        end = record.time[-1]
+        window = (end - 10e-9, end)
+        startup = measure.startup_time(record.time, record.tank, record.enable_time)
+        final_freq = measure.frequency(record.time, record.tank)
+        tank = measure.amplitude(record.time, record.tank, *window)
+        buffer = measure.amplitude(record.time, record.buffer, *window)
+        reading = measure.mean(record.time, record.detector, end - 3e-9, end)
+    except (MeasurementError, SimulationError) as error:
+        raise TrimError(6, f"band {band}, amp {amp}: {error}") from error
+
+    return Result(band_code=band, amp_code=amp, untrimmed_err_mhz=(untrimmed - TARGET_HZ) / 1e6,
+                  freq_err_mhz=(final_freq - TARGET_HZ) / 1e6, amp_mv=tank * 1e3, det_mv=reading * 1e3,
+                  buf_mv=buffer * 1e3, startup_ns=startup * 1e9, predicted_code=exact, clamped=clamped,
+                  measured=measured)
+
+
+# CIRCUIT IN NGSPICE
+
+class SpiceCircuit:
+    """The whole vco in one ngspice instance; codes and enable move by alter, so a mismatch sample stays put."""
+
+    ENABLE_AT = 2e-9
+    OSCILLATE_NS = 18
+    SETTLE_NS = 30
+    START_NS = 110
+
+    def __init__(self, root, header, netlist, folder, vdd):
+        self.vdd = vdd
+        self.folder = Path(folder)
+        self.spice = NgSpice(log=open(self.folder / "ngspice.log", "w"))
+        lines = ["mysid trim", f".include {header}", f".include {netlist}"]
+        lines += [f".include {Path(root) / 'cells' / name}" for name in ("tank_coil.spice", "vco_core.spice", "vco.spice")]
+        lines += [f".param band={MID_CODE} amp={MID_CODE} vtune_v=0.9 en0=1 ten={self.ENABLE_AT} kick_c=0",
+                  f".include {Path(root) / 'benches' / 'drive.spice'}",
+                  ".save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(det) v(detref)",
+                  ".options maxstep=5p", ".end"]
+        for command in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+            self.spice.command(command)
+        self.spice.circuit(lines)
+
+    def _codes(self, band, amp):
+        for index in range(4):
+            self.spice.command(f"alter vband{index} dc = {self.vdd * (band >> index & 1)}")
+            self.spice.command(f"alter vamp{index} dc = {self.vdd * (amp >> index & 1)}")
+
+    def _run(self, enabled, charge, stop_ns):
+        low = self.vdd if enabled else 0.0
+        edge = self.ENABLE_AT
+        self.spice.command(f"alter @ven[pwl] = [ 0 {low} {edge} {low} {edge + 100e-12} {self.vdd} ]")
+        self.spice.command(f"alter @ikick[pulse] = [ 0 {charge / 100e-12} {edge + 50e-12} 10e-12 10e-12 90e-12 1 ]")
+        self.spice.command("destroy all")
+        self.spice.command(f"tran 5p {stop_ns}n")
+        get = self.spice.vector
+        return Record(time=get("time"), tank=get("xdut.tankp") - get("xdut.tankn"), buffer=get("outp") - get("outn"),
+                      detector=get("det") - get("detref"), enable_time=edge + 50e-12)
+
+    def oscillate(self, band, amp, settle=False):
+        self._codes(band, amp)
+        # 150 mV across the 0.65 pF differential tank
+        return self._run(True, 0.65e-12 * 0.150, self.SETTLE_NS if settle else self.OSCILLATE_NS)
+
+    def start(self, band, amp):
+        self._codes(band, amp)
+        # 100 uV across the 0.65 pF differential tank, about its kT/C noise
+        return self._run(False, 0.65e-12 * 100e-6, self.START_NS)
+
+
+def main():
+    root = Path.cwd()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        circuit = SpiceCircuit(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
+                               float(os.environ["SIGNOFF_VDD"]))
+        result = trim(circuit)
+    except KeyError as error:
+        print(f"trim: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        return 2
+    except (TrimError, SimulationError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+    if result.clamped:
+        print(f"note: the fit asked for band code {result.predicted_code:.2f}, clamped to the range")
+    for (band, amp), value in sorted(result.measured.items()):
+        print(f"note: band {band} amp {amp} {value / 1e6:.2f} MHz")
+    print("\n".join(result.lines()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import numpy
+import pytest
+
+from mysid.ngspice import NgSpice, SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def spice():
+    return NgSpice()
+
+
+def lines(name):
+    return (CASES / name).read_text().splitlines()
+
+
+def test_rc_step_reaches_63_percent_at_one_time_constant(spice):
+    spice.circuit(lines("rc_step.sp"))
+    spice.command("tran 10n 3u")
+    time, out = spice.vector("time"), spice.vector("out")
+    assert time.shape == out.shape and time.size > 10
+    assert numpy.interp(1e-6, time, out) == pytest.approx(1 - numpy.exp(-1), abs=0.01)
+    assert numpy.interp(2e-6, time, out) == pytest.approx(1 - numpy.exp(-2), abs=0.01)
+
+
+def test_missing_vector_fails(spice):
+    spice.circuit(lines("rc_step.sp"))
+    spice.command("tran 10n 1u")
+    with pytest.raises(SimulationError):
+        spice.vector("no_such_node")
+
+
+def test_unknown_command_fails(spice):
+    with pytest.raises(SimulationError):
+        spice.command("tran 10n")
+
+
+def test_garbled_deck_fails(spice):
+    with pytest.raises(SimulationError):
+        spice.circuit(lines("garbled.sp"))
+        spice.command("tran 10n 1u")
