@@ -45,6 +45,7 @@ review:
 	$(SIGNOFF) sim $(BLOCKS) bank_loss --corner ff_hot
 	$(SIGNOFF) sim $(BLOCKS) bank_steps --corner ss_cold
 	$(SIGNOFF) sim $(BLOCKS) bank_steps --corner ff_hot
+	$(SIGNOFF) sim $(BLOCKS) kick_step --corner tt
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings:

@@ -54,6 +54,6 @@ cdet det 0 50f
 cdetref detref 0 50f
 
 * IMBALANCE
-* A 100 ps current pulse across the tank at the 50% point of the en edge.
+* A 10 ps current pulse across the tank at the 50% point of the en edge.
 * It leaves the coil without initial current, unlike an .ic on the tank.
-ikick xdut.tankn xdut.tankp pulse(0 {kick_c/100p} {ten+50p} 10p 10p 90p 1)
+ikick xdut.tankn xdut.tankp pulse(0 {kick_c/10p} {ten+50p} 2p 2p 8p 1)

@@ -19,10 +19,13 @@ def main():
     time, common, tank = data[:, 0], data[:, 1], data[:, 3]
     startup = measure.startup_time(time, tank, ENABLE_50)
     final_cm = numpy.mean(common[time > time[-1] - 10e-9])
-    away = numpy.nonzero(numpy.abs(common - final_cm) > 0.02)[0]
-    settle = time[away[-1]] - ENABLE_50 if away.size else 0.0
+    # first arrival of the slewing common mode within 20 mV of its final value
+    arrived = numpy.nonzero((time > ENABLE_50) & (common <= final_cm + 0.02))[0]
+    if arrived.size == 0:
+        raise SystemExit("the tank common mode never comes within 20 mV of its final value")
+    slew = time[arrived[0]] - ENABLE_50
     print(f"startup_ns = {startup * 1e9:.4g}")
-    print(f"cm_settle_ns = {settle * 1e9:.4g}")
+    print(f"cm_slew_ns = {slew * 1e9:.4g}")
 
     import matplotlib
     matplotlib.use("Agg")

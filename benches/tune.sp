@@ -11,7 +11,7 @@ tune: fine tuning span at band codes 0 and 15
 .control
 * Each run starts from the enabled operating point with a 150 mV kick and
 * reads 20 periods after 9 ns.
-tran 5p 18n
+tran 5p 20n
 let tank = v(xdut.tankp) - v(xdut.tankn)
 meas tran rise_a when tank=0 rise=1 from=9n
 meas tran rise_b when tank=0 rise=21 from=9n
@@ -20,7 +20,7 @@ set low0 = "$&low0"
 
 alterparam vtune_v=1.6
 reset
-tran 5p 18n
+tran 5p 20n
 let tank = v(xdut.tankp) - v(xdut.tankn)
 meas tran rise_c when tank=0 rise=1 from=9n
 meas tran rise_d when tank=0 rise=21 from=9n
@@ -33,7 +33,7 @@ alterparam bit2=1
 alterparam bit3=1
 alterparam vtune_v=0.2
 reset
-tran 5p 18n
+tran 5p 20n
 let tank = v(xdut.tankp) - v(xdut.tankn)
 meas tran rise_e when tank=0 rise=1 from=9n
 meas tran rise_f when tank=0 rise=21 from=9n
@@ -42,7 +42,7 @@ set low15 = "$&low15"
 
 alterparam vtune_v=1.6
 reset
-tran 5p 18n
+tran 5p 20n
 let tank = v(xdut.tankp) - v(xdut.tankn)
 meas tran rise_g when tank=0 rise=1 from=9n
 meas tran rise_h when tank=0 rise=21 from=9n

@@ -1,4 +1,5 @@
 .subckt vco_tail tail nbias iref en amp0 amp1 amp2 amp3 vdd vss
+* Written by cells/vco_tail.py; change the script, not this file.
 
 * REFERENCE
 XR1 iref nbias vss sky130_fd_pr__res_high_po_0p35 L=1 $ port link, 2 kohm

@@ -113,3 +113,10 @@ def test_mean_of_a_window():
     assert measure.mean(time, value, 6e-9, 10e-9) == pytest.approx(0.2)
     with pytest.raises(MeasurementError):
         measure.mean(time, value, 11e-9, 12e-9)
+
+
+def test_envelope_times_stay_inside_the_record():
+    time, value = sine(amplitude=1e-12)
+    value[::7] = 0.0
+    times, peaks = measure.envelope(time, value)
+    assert times.min() >= time[0] and times.max() <= time[-1]

@@ -1,20 +1,6 @@
 varactor_cv: large-signal C-V of the varactor at the corner's own tank common mode
-.include cells/tank_coil.spice
+.include benches/blocks/core_bias.spice
 .param vcm=1.0 vtune_v=0.9 swing=0.15 f0=2.45e9
-
-* COMMON MODE FROM THE PAIR AND TAIL AT CODE 8
-vsupply vdd 0 {vdd}
-vbench bench 0 1.8
-ireference bench iref 20u
-rreference bench iref 10meg
-ven en 0 {vdd}
-vamp3 amp3 0 {vdd}
-vamp0 amp0 0 0
-vamp1 amp1 0 0
-vamp2 amp2 0 0
-xpair tankp tankn tail vdd 0 vco_pair
-xtail tail nbias iref en amp0 amp1 amp2 amp3 vdd 0 vco_tail
-xcoil tankp tankn tankcm tank_coil
 
 * VARACTOR UNDER TEST
 * 300 mV peak differential about the common mode

@@ -58,7 +58,8 @@ def _extremum(time, value, index):
     curvature = left - 2 * middle + right
     if curvature == 0:
         return time[index], middle
-    offset = 0.5 * (left - right) / curvature
+    # a flat top can put the vertex far away; it must stay between the neighbours
+    offset = min(max(0.5 * (left - right) / curvature, -1.0), 1.0)
     step = 0.5 * (time[index + 1] - time[index - 1])
     return time[index] + offset * step, middle - 0.25 * (left - right) * offset
 

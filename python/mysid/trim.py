@@ -212,7 +212,7 @@ class SpiceCircuit:
         low = self.vdd if enabled else 0.0
         edge = self.ENABLE_AT
         self.spice.command(f"alter @ven[pwl] = [ 0 {low} {edge} {low} {edge + 100e-12} {self.vdd} ]")
-        self.spice.command(f"alter @ikick[pulse] = [ 0 {charge / 100e-12} {edge + 50e-12} 10e-12 10e-12 90e-12 1 ]")
+        self.spice.command(f"alter @ikick[pulse] = [ 0 {charge / 10e-12} {edge + 50e-12} 2e-12 2e-12 8e-12 1 ]")
         self.spice.command("destroy all")
         self.spice.command(f"tran 5p {stop_ns}n")
         get = self.spice.vector
