@@ -1,5 +1,4 @@
 # mysid-tank: benches, trim and sign-off
-SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = benches/blocks.toml
@@ -10,8 +9,8 @@ all: typical
 
 # MAIN JOB AT TYPICAL
 typical:
-	$(SIGNOFF) sim signoff/vco.toml osc --corner tt
-	$(SIGNOFF) sim signoff/vco.toml trim --corner tt --samples 0
+	signoff sim signoff/vco.toml osc --corner tt
+	signoff sim signoff/vco.toml trim --corner tt --samples 0
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
@@ -21,7 +20,7 @@ pytest:
 
 signoff:
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		$(SIGNOFF) run $$config || status=1; \
+		signoff run $$config || status=1; \
 	done; exit $$status
 
 # GM/ID TABLES
@@ -30,28 +29,28 @@ gmid:
 
 # BLOCK BENCHES
 block:
-	$(SIGNOFF) sim $(BLOCKS) $(BENCH) --corner $(CORNER)
+	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
 
 # The runs recorded in doc/design_review.rst, each at the corner its row names.
 review:
-	$(SIGNOFF) sim $(BLOCKS) tail_turnon --corner ss_cold
-	$(SIGNOFF) sim $(BLOCKS) tail_turnon --corner ff_hot
-	$(SIGNOFF) sim $(BLOCKS) startup_cm --corner ss_hot
-	$(SIGNOFF) sim $(BLOCKS) buffer_gain --corner ss_cold
-	$(SIGNOFF) sim $(BLOCKS) pair_stack --corner ss_cold
-	$(SIGNOFF) sim $(BLOCKS) tail_ratio --corner ss_cold
-	for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(BLOCKS) varactor_cv --corner $$corner; done
-	for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(BLOCKS) detector_transfer --corner $$corner; done
-	$(SIGNOFF) sim $(BLOCKS) bank_loss --corner ff_hot
-	$(SIGNOFF) sim $(BLOCKS) bank_steps --corner ss_cold
-	$(SIGNOFF) sim $(BLOCKS) bank_steps --corner ff_hot
-	$(SIGNOFF) sim $(BLOCKS) kick_step --corner tt
+	signoff sim $(BLOCKS) tail_turnon --corner ss_cold
+	signoff sim $(BLOCKS) tail_turnon --corner ff_hot
+	signoff sim $(BLOCKS) startup_cm --corner ss_hot
+	signoff sim $(BLOCKS) buffer_gain --corner ss_cold
+	signoff sim $(BLOCKS) pair_stack --corner ss_cold
+	signoff sim $(BLOCKS) tail_ratio --corner ss_cold
+	for corner in tt ss_cold ss_hot ff_hot; do signoff sim $(BLOCKS) varactor_cv --corner $$corner; done
+	for corner in tt ss_cold ss_hot ff_hot; do signoff sim $(BLOCKS) detector_transfer --corner $$corner; done
+	signoff sim $(BLOCKS) bank_loss --corner ff_hot
+	signoff sim $(BLOCKS) bank_steps --corner ss_cold
+	signoff sim $(BLOCKS) bank_steps --corner ff_hot
+	signoff sim $(BLOCKS) kick_step --corner tt
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings:
 	for corner in x_ss_cold_lowcap x_ff_hot_highcap x_ff_hot_1v7; do \
 		for bench in pair_stack varactor_cv bank_steps tail_ratio buffer_gain detector_transfer; do \
-			$(SIGNOFF) sim $(BLOCKS) $$bench --corner $$corner; \
+			signoff sim $(BLOCKS) $$bench --corner $$corner; \
 		done; \
 	done
 
