@@ -35,7 +35,8 @@ block:
 review:
 	signoff sim $(BLOCKS) tail_turnon --corner ss_cold
 	signoff sim $(BLOCKS) tail_turnon --corner ff_hot
-	signoff sim $(BLOCKS) startup_cm --corner ss_hot
+	for corner in tt ss_hot ff_hot; do signoff sim $(BLOCKS) startup_cm --corner $$corner; done
+	cp build/plots/startup_ss_hot.png doc/
 	signoff sim $(BLOCKS) buffer_gain --corner ss_cold
 	signoff sim $(BLOCKS) pair_stack --corner ss_cold
 	signoff sim $(BLOCKS) tail_ratio --corner ss_cold

@@ -16,7 +16,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     data = numpy.loadtxt(folder / "startup.txt")
-    time, common, tank = data[:, 0], data[:, 1], data[:, 3]
+    time, common, tank, bias, reading = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
     startup = measure.startup_time(time, tank, ENABLE_50)
     final_cm = numpy.mean(common[time > time[-1] - 10e-9])
     # first arrival of the slewing common mode within 20 mV of its final value
@@ -26,6 +26,17 @@ def main():
     slew = time[arrived[0]] - ENABLE_50
     print(f"startup_ns = {startup * 1e9:.4g}")
     print(f"cm_slew_ns = {slew * 1e9:.4g}")
+
+    # enable kick on nbias and the envelope overshoot it causes
+    before = bias[time < ENABLE_50].mean()
+    print(f"nbias_kick_mv = {(bias[time > ENABLE_50].max() - before) * 1e3:.4g}")
+    print(f"nbias_left_mv = {(bias[-1] - before) * 1e3:.4g}")
+    final_reading = reading[time > time[-1] - 3e-9].mean()
+    outside = numpy.nonzero(numpy.abs(reading - final_reading) > 0.03 * abs(final_reading))[0]
+    print(f"det_settle_ns = {(time[outside[-1]] - ENABLE_50) * 1e9:.4g}")
+    envelope_time, envelope_peak = measure.envelope(time, tank)
+    final = measure.amplitude(time, tank, time[-1] - 10e-9, time[-1])
+    print(f"overshoot_db = {20 * numpy.log10(envelope_peak[envelope_time > ENABLE_50].max() / final):.4g}")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -43,7 +54,9 @@ def main():
     bottom.legend(fontsize=8)
     top.set_title(f"Start-up from the disabled state, schematic, {corner}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(Path.cwd() / "doc" / f"startup_{corner}.png")
+    plots = Path.cwd() / "build" / "plots"
+    plots.mkdir(parents=True, exist_ok=True)
+    figure.savefig(plots / f"startup_{corner}.png")
 
 
 if __name__ == "__main__":

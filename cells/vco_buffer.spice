@@ -9,12 +9,13 @@ XRP vdd gatep vss sky130_fd_pr__res_high_po_0p35 L=48
 XRN vdd gaten vss sky130_fd_pr__res_high_po_0p35 L=48
 
 * FOLLOWERS
-* 150 uA in 20 um, gm/ID 13 at tt
+* 150 uA in 20 um, 7.5 uA/um and gm/ID 17 at tt
 XFP vdd gatep outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 XFN vdd gaten outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 
 * ENABLE SWITCHES
-* 30 um at full gate drive drops about 10 mV at 150 uA
+* Drain side, so the sink current does not depend on it. The outputs sit near
+* 1 V, which leaves the switch only 0.9 V of drive and a 0.16 V drop at tt.
 XEP outp en sinkp vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
 XEN outn en sinkn vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
 

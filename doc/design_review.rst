@@ -21,7 +21,7 @@ Review of the plan
      - blocks the design
      - nbias and every mirror gate stay biased from iref while disabled. en acts through series NMOS switches in the tail and in each sink. A 12 pF MOS capacitor on nbias holds the enable kick of the finger drains to a few mV.
      - ``tail_turnon`` at ss_cold and ff_hot; the startup row
-     - 90% of the tail current 0.006 ns (ss_cold) and 0.089 ns (ff_hot) after the 50% point of en, against 1.5 ns. Start-up after trim is 35.0 ns at ss_cold, the worst corner.
+     - 90% of the tail current 0.006 ns (ss_cold) and 0.089 ns (ff_hot) after the 50% point of en, against 1.5 ns. Start-up after trim is 35.0 ns at ss_cold, the worst corner. In the whole circuit the enable still lifts nbias by 8.2 mV (tt, ss_hot) and 10.5 mV (ff_hot), and the tank envelope overshoots its 70 to 80 ns value by 1.35, 0.99 and 1.14 dB (``startup_cm``, mid codes). Open, see ``doc/failures.rst``.
    * - R2
      - While the tank common mode slews down from near vdd the PMOS pair is off and the 100 uV imbalance decays.
      - misses startup

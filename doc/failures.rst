@@ -39,9 +39,15 @@ Buffer current
 --------------
 Thirty mirror fingers a side drew 320 uA against a budget of 300 uA, because the sinks sit at a higher VDS than the diode. Twenty-eight fingers draw 305 uA at ss_cold.
 
+Enable kick on nbias in the whole circuit
+-----------------------------------------
+The tail bench loaded nbias with stand-ins for the other sinks. In the whole circuit the drains of the tail, buffer and detector fingers step up at enable and lift nbias by 8.2 mV at tt and ss_hot and 10.5 mV at ff_hot (``startup_cm`` at mid codes). The 12 pF holds it, so it decays with a time constant near 40 ns, and the tail current runs up to 25% high meanwhile. The envelope overshoots its value at 70 to 80 ns by 1.35 dB at tt, 0.99 dB at ss_hot and 1.14 dB at ff_hot. Where it passes the 1 dB band, the start-up time is set by the decay of the overshoot back into the band (at tt 14.2 ns, against 12.6 ns for the entry from below). At 100 to 110 ns, where the trim reads the final amplitude, nbias is still 1.4 to 1.7 mV high. The fix belongs at the cause: keep the finger drains near their operating voltage while disabled, or drive nbias from a low impedance. Neither is built yet.
+
 Budgets still missed
 --------------------
 - Tail droop from 0.4 V to 0.15 V on the tail node is 7.5 to 8.8% against 5%. A single L = 0.5 um finger alone droops 8%, so the finger size sets it.
 - Varactor Q is 17 at vtune 0.2 V against 30, in accumulation at every corner.
 - The common mode slews to within 20 mV of its final value in 2.5 ns at ss_hot against a 2 ns budget. Start-up still meets its row there.
 - The detector's offset has a sigma of 6.2 mV over ten samples at tt, about 17 mV of amplitude.
+- While disabled, the detector's hold nodes float up to about 1.4 V. After enable the 10 uA sinks pull them down slowly, and det minus detref comes within 3% of its value at the end of the 80 ns ``startup_cm`` run only after 74 ns at tt and 78 ns at ss_hot. The 20 ns settling budget holds only for a step in amplitude with the detector already enabled, which is how the trim reads it.
+- The buffer's enable switches drop 156 mV at tt and 139 mV at ss_cold against a budget of 20 mV (``buffer_gain``), because the AC-coupled outputs sit near 1 V and leave the switches 0.9 V of gate drive. The sinks keep 0.6 V of headroom, so the swing is not affected.

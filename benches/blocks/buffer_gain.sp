@@ -32,6 +32,7 @@ meas tran in_low min input from=3n to=6n
 meas tran out_cm avg v(outp) from=3n to=6n
 meas tran out_min min v(outp) from=3n to=6n
 meas tran sink_min min v(xbuffer.sinkp) from=3n to=6n
+meas tran sink_mean avg v(xbuffer.sinkp) from=3n to=6n
 meas tran supply avg i(vbuffer) from=3n to=6n
 let gain = (out_high - out_low) / (in_high - in_low)
 let buf_mv = 500 * (out_high - out_low)
@@ -39,11 +40,13 @@ let out_cm_mv = 1e3 * out_cm
 let headroom_mv = 1e3 * out_min
 let sink_min_mv = 1e3 * sink_min
 let i_buffer_ua = -1e6 * supply
+let switch_mv = 1e3 * (out_cm - sink_mean)
 echo "gain = $&gain"
 echo "buf_mv = $&buf_mv"
 echo "out_cm_mv = $&out_cm_mv"
 echo "headroom_mv = $&headroom_mv"
 echo "sink_min_mv = $&sink_min_mv"
 echo "i_buffer_ua = $&i_buffer_ua"
+echo "switch_mv = $&switch_mv"
 .endc
 .end

@@ -1,15 +1,13 @@
-kick_step: the start-up imbalance puts 100 uV across the tank, with en held low
+kick_step: the start-up imbalance puts 100 uV across the tank while en is still low
 .param band=8 amp=8 vtune_v=0.9 en0=0 ten=2n kick_c=65e-18
 .include cells/tank_coil.spice
 .include cells/vco_core.spice
 .include cells/vco.spice
 .include benches/drive.spice
 
-* en never rises in this bench
-.param ten=1
-
 .options maxstep=1p
 .save v(xdut.tankp) v(xdut.tankn)
+* The run ends before en rises at 2 ns.
 .tran 1p 1.5n
 
 .control

@@ -6,7 +6,7 @@ startup_cm: tank common mode and envelope from the disabled state
 .include benches/drive.spice
 
 .options maxstep=5p
-.save v(xdut.tankp) v(xdut.tankn)
+.save v(xdut.tankp) v(xdut.tankn) v(xdut.nbias) v(det) v(detref)
 .tran 5p 80n
 
 .control
@@ -19,6 +19,7 @@ let cm_disabled_v = cm_disabled
 let cm_final_v = cm_final
 echo "cm_disabled_v = $&cm_disabled_v"
 echo "cm_final_v = $&cm_final_v"
-wrdata startup.txt common tank
+let reading = v(det) - v(detref)
+wrdata startup.txt common tank v(xdut.nbias) reading
 .endc
 .end

@@ -36,7 +36,7 @@ The core (`vco_core`) holds the pair, varactor, bank and tail. The coil, buffer 
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), simulated with `signoff sim signoff/vco.toml BENCH --corner CORNER` on the commit that added this table. The trim figures are after the full trim procedure at that corner.
+Every figure below is from the schematic netlists (no layout is drawn yet). They are the values of one `signoff run signoff/vco.toml` in `.ci/run` on a clean clone (`build/signoff/vco/spec/values.csv`, and the trim bench's `command.log` for the codes). `signoff sim signoff/vco.toml BENCH --corner CORNER` repeats any one of them. The trim figures are after the full trim procedure at that corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -47,12 +47,12 @@ Every figure below is from the schematic netlists (no layout is drawn yet), simu
 | tank amplitude after trim (mV peak diff.), trim bench | 200 to 400 | 315 | 301 | 324 | 317 |
 | buffer swing (mV peak diff.), trim bench | at least 100 | 203 | 202 | 194 | 196 |
 | oscillation at mid codes (MHz), osc bench | 2200 to 2700 | 2449.5 | 2387.2 | 2372.2 | 2511.6 |
-| tuning span, code 0 and 15 (MHz), tune bench | at least 50 | 140, 105 | 127, 94 | 115, 83 | 145, 117 |
+| tuning span, code 0 and 15 (MHz), tune bench | at least 50 | 140, 105 | 127, 93 | 115, 83 | 145, 117 |
 | supply current (mA), supply bench | at most 1.2 at tt | 0.69 | | | |
 | disabled current (uA), supply bench | at most 2 at ff_hot | | | | 20.45 (not met) |
 | phase noise at 1 MHz (dBc/Hz), pnoise bench, Leeson estimate | stretch, -105 | -109.1 | -111.5 | -108.5 | -108.5 |
 
-On ten fixed-seed mismatch samples at tt (`signoff sim signoff/vco.toml trim --corner tt`), the trimmed error lies between -5.7 and -4.2 MHz and the tank amplitude between 296 and 322 mV.
+On the ten fixed-seed mismatch samples at tt of the same run, the trimmed error lies between -5.7 and -4.2 MHz and the tank amplitude between 296 and 322 mV.
 
 The disabled current counts the 20 uA reference, which stays on while en is low. The vdd pin alone draws 0.34 uA at ff_hot. This row is open, as listed in `signoff/pending`.
 
@@ -88,4 +88,4 @@ Other targets:
 | `tests/` | pytest suite, its inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, failure notes and plots |
 
-`cells/vco_tail.spice` is written by `cells/vco_tail.py`, and `doc/gmid_ic.png` by `benches/gmid/tables.py`. `doc/startup_ss_hot.png` is written by the `startup_cm` block bench (`benches/plot_startup.py`).
+`cells/vco_tail.spice` is written by `cells/vco_tail.py`, and `doc/gmid_ic.png` by `benches/gmid/tables.py`. `doc/startup_ss_hot.png` is drawn by the post step of the `startup_cm` block bench (`benches/plot_startup.py`) and copied there by `make review`.
