@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what was seen, the cause and the fix. Figures are from the schematic netlists.
+Each note gives what was seen, the cause and the fix. Figures are from the schematic netlists. Figures of a superseded version come from scratch runs of that version, which are not kept. Figures of the present design name their bench.
 
 Buffer headroom at ss_cold
 --------------------------
