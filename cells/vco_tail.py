@@ -36,8 +36,8 @@ o.append('* ENABLE')
 o.append(dev('XEN', 'tail', 'en', 'rail', p['wen'], 0.15, p['nfen'], '16 ohm, 8 mV at 0.47 mA'))
 o.append('')
 o.append('* UNITS ALWAYS ON')
-for i in range(48):
-    o.append(finger(f'XU{i+1:02d}', 'rail', '16 units of 15 uA' if i == 0 else None))
+for i in range(33):
+    o.append(finger(f'XU{i+1:02d}', 'rail', '11 units of 15 uA' if i == 0 else None))
 for bit in range(4):
     n = 2 ** bit
     o.append('')

@@ -14,7 +14,7 @@ TARGET_AMPLITUDE = 0.300
 MID_CODE = 8
 FIT_CODES = (3, 12)
 CODES = range(16)
-UNITS_AT_CODE_0 = 16  # tail current is Iu (16 + amp code)
+UNITS_AT_CODE_0 = 11  # tail current is Iu (11 + amp code)
 
 # DETECTOR
 # det - detref at 300 mV peak differential and its slope, from the detector
