@@ -2,6 +2,8 @@
 * amp, vtune_v, en0 (level of en before the edge, in units of vdd), ten and
 * kick_c (differential charge put on the tank at the en edge) before this.
 
+.param ciref=100f
+
 .param bit0='band-2*floor(band/2)' bit1='floor(band/2)-2*floor(band/4)'
 .param bit2='floor(band/4)-2*floor(band/8)' bit3='floor(band/8)-2*floor(band/16)'
 .param ampbit0='amp-2*floor(amp/2)' ampbit1='floor(amp/2)-2*floor(amp/4)'
@@ -12,10 +14,14 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * REFERENCE
-* 20 uA from the bench's own supply, with 10 Mohm of output resistance
+* A kit PMOS source from its own bench supply, as the system's reference is.
+* While the pin is blocked its drain rises to 1.8 V and the current stops.
+vbias biasrail 0 1.8
+iset refgate 0 20u
+xrefdiode refgate refgate biasrail biasrail sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vbench bench 0 1.8
-ireference bench iref 20u
-rreference bench iref 10meg
+xrefout iref refgate bench bench sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ciref iref 0 {ciref}
 
 * ENABLE
 ven en_source 0 pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+100p} {vdd})

@@ -3,7 +3,7 @@
 import sys
 
 # sizes, overridable as name=value on the command line
-p = dict(wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, rref=1.0, rls=10, cbias=15)
+p = dict(wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, rls=10, rdl=45, cdw=10, cdl=5, cbias=15)
 for argument in sys.argv[1:]:
     key, value = argument.split('=')
     p[key] = float(value)
@@ -17,6 +17,12 @@ def dev(name, d, g, s, w, l, nf=1, note=None):
     line = f"{name} {d} {g} {s} vss {NF} L={l:g} W={tw:g} nf={nf} ad={a:.4g} as={a:.4g} pd={pp:.4g} ps={pp:.4g}"
     return line + (f" $ {note}" if note else "")
 
+def pdev(name, d, g, s, w, l, note=None):
+    a = 0.29 * w
+    pp = 2 * (w + 0.29)
+    line = f"{name} {d} {g} {s} vdd sky130_fd_pr__pfet_01v8 L={l:g} W={w:g} nf=1 ad={a:.4g} as={a:.4g} pd={pp:.4g} ps={pp:.4g}"
+    return line + (f" $ {note}" if note else "")
+
 def finger(name, d, note=None):
     return dev(name, d, 'nbias', 'vss', 3, 0.5, 1, note)
 
@@ -25,12 +31,31 @@ o.append('.subckt vco_tail tail nbias iref en amp0 amp1 amp2 amp3 vdd vss')
 o.append('* Written by cells/vco_tail.py; change the script, not this file.')
 o.append('')
 o.append('* REFERENCE')
-o.append(f"XR1 iref nbias vss sky130_fd_pr__res_high_po_0p35 L={p['rref']:g} $ port link, 2 kohm")
+o.append(dev('XB', 'iref', 'en', 'dgate', 2, 0.5, 1, 'iref block, 2 kohm on'))
 o.append('* XR2 drops iref by 0.22 V, so the diode drains sit near the output fingers\' VDS and the')
 o.append('* mirror ratio holds at the tail\'s level.')
-o.append(f"XR2 nbias ref vss sky130_fd_pr__res_high_po_0p35 L={p['rls']:g} $ 11 kohm level shift")
+o.append(f"XR2 dgate ref vss sky130_fd_pr__res_high_po_0p35 L={p['rls']:g} $ 11 kohm level shift")
 for i in range(4):
-    o.append(finger(f'XD{i+1}', 'ref', '5 uA, gm/ID 17' if i == 0 else None))
+    o.append(dev(f'XD{i+1}', 'ref', 'dgate', 'vss', 3, 0.5, 1, '5 uA, gm/ID 17' if i == 0 else None))
+o.append('')
+o.append('* NBIAS ISOLATION')
+o.append('* While en is low the middle node sits at vdd, so the nbias-side device is held at VGS = -nbias')
+o.append('* and leaks far less than a single switch with the grounded diode behind it.')
+o.append(dev('XI1', 'dgate', 'late', 'mid', 1, 0.5))
+o.append(dev('XI2', 'mid', 'late', 'nbias', 1, 0.5))
+o.append(pdev('XPM', 'mid', 'late', 'vdd', 0.42, 0.5))
+o.append('')
+o.append('* JOIN DELAY')
+o.append('* The diode joins nbias only after the iref net has discharged onto it. The NAND drops late')
+o.append('* within the falling en edge, so the hold starts before the diode collapses.')
+o.append(f"XRD en slow vss sky130_fd_pr__res_high_po_0p35 L={p['rdl']:g} $ 50 kohm")
+o.append(dev('XCD', 'vss', 'slow', 'vss', p['cdw'], p['cdl'], 1, '0.35 pF, 12 ns to the NAND threshold'))
+o.append(pdev('XNP1', 'lateb', 'en', 'vdd', 0.42, 0.5))
+o.append(pdev('XNP2', 'lateb', 'slow', 'vdd', 0.42, 0.5))
+o.append(dev('XNN1', 'lateb', 'en', 'stack', 0.42, 0.5))
+o.append(dev('XNN2', 'stack', 'slow', 'vss', 0.42, 0.5))
+o.append(pdev('XLP', 'late', 'lateb', 'vdd', 0.42, 0.5))
+o.append(dev('XLN', 'late', 'lateb', 'vss', 0.42, 0.5))
 o.append('')
 o.append('* ENABLE')
 o.append(dev('XEN', 'tail', 'en', 'rail', p['wen'], 0.15, p['nfen'], '16 ohm, 8 mV at 0.47 mA'))

@@ -2,14 +2,33 @@
 * Written by cells/vco_tail.py; change the script, not this file.
 
 * REFERENCE
-XR1 iref nbias vss sky130_fd_pr__res_high_po_0p35 L=1 $ port link, 2 kohm
+XB iref en dgate vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iref block, 2 kohm on
 * XR2 drops iref by 0.22 V, so the diode drains sit near the output fingers' VDS and the
 * mirror ratio holds at the tail's level.
-XR2 nbias ref vss sky130_fd_pr__res_high_po_0p35 L=10 $ 11 kohm level shift
-XD1 ref nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 5 uA, gm/ID 17
-XD2 ref nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XD3 ref nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XD4 ref nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XR2 dgate ref vss sky130_fd_pr__res_high_po_0p35 L=10 $ 11 kohm level shift
+XD1 ref dgate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 5 uA, gm/ID 17
+XD2 ref dgate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD3 ref dgate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD4 ref dgate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* NBIAS ISOLATION
+* While en is low the middle node sits at vdd, so the nbias-side device is held at VGS = -nbias
+* and leaks far less than a single switch with the grounded diode behind it.
+XI1 dgate late mid vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2 mid late nbias vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPM mid late vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* JOIN DELAY
+* The diode joins nbias only after the iref net has discharged onto it. The NAND drops late
+* within the falling en edge, so the hold starts before the diode collapses.
+XRD en slow vss sky130_fd_pr__res_high_po_0p35 L=45 $ 50 kohm
+XCD vss slow vss vss sky130_fd_pr__nfet_01v8 L=5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.35 pF, 12 ns to the NAND threshold
+XNP1 lateb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNP2 lateb slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNN1 lateb en stack vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNN2 stack slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLP late lateb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLN late lateb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ENABLE
 XEN tail en rail vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=8 ad=13.92 as=13.92 pd=100.6 ps=100.6 $ 16 ohm, 8 mV at 0.47 mA

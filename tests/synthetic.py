@@ -12,9 +12,9 @@ def tank_capacitance(code):
 
 
 class SyntheticVco:
-    """f = 1 / (2 pi sqrt(L C)), amplitude proportional to Iu (16 + amp code)."""
+    """f = 1 / (2 pi sqrt(L C)), amplitude proportional to Iu (11 + amp code)."""
 
-    def __init__(self, inductance=None, amplitude_at_mid=0.360, step=5e-12, startup_tau=3e-9):
+    def __init__(self, inductance=None, amplitude_at_mid=0.380, step=5e-12, startup_tau=3e-9):
         # centred so that the exact band code is 9.3 unless told otherwise
         self.inductance = inductance or 1 / ((2 * math.pi * trim.TARGET_HZ) ** 2 * tank_capacitance(9.3) / 2)
         self.amplitude_at_mid = amplitude_at_mid
@@ -26,7 +26,7 @@ class SyntheticVco:
         return 1 / (2 * math.pi * math.sqrt(self.inductance * tank_capacitance(band) / 2))
 
     def amplitude(self, amp):
-        return self.amplitude_at_mid * (16 + amp) / 24
+        return self.amplitude_at_mid * (11 + amp) / 19
 
     def detector(self, amplitude):
         return trim.DETECTOR_AT_TARGET + trim.DETECTOR_SLOPE * (amplitude - trim.TARGET_AMPLITUDE)

@@ -33,16 +33,16 @@ def test_untrimmed_error_is_that_of_code_8_with_its_sign():
 
 
 def test_amp_code_moves_the_amplitude_to_300_mv():
-    vco = SyntheticVco(amplitude_at_mid=0.360)
+    vco = SyntheticVco(amplitude_at_mid=0.380)
     result = trim.trim(vco)
-    # 24 units give 360 mV, so 20 units (code 4) give 300 mV
+    # 19 units give 380 mV, so 15 units (code 4) give 300 mV
     assert result.amp_code == 4
     assert result.amp_mv == pytest.approx(300, abs=2)
 
 
 def test_amp_code_goes_up_for_a_small_amplitude():
     vco = SyntheticVco(amplitude_at_mid=0.270)
-    assert trim.trim(vco).amp_code == 11
+    assert trim.trim(vco).amp_code == 10
 
 
 def test_amp_code_is_clamped():
@@ -83,7 +83,7 @@ def test_neighbours_stay_in_range():
 
 
 def test_the_kept_band_is_measured_again_when_the_amp_code_moves():
-    vco = SyntheticVco(amplitude_at_mid=0.360)
+    vco = SyntheticVco(amplitude_at_mid=0.380)
     trim.trim(vco)
     oscillations = [call for call in vco.calls if call[0] == "oscillate"]
     assert any(amp == 4 for _, _, amp in oscillations)
@@ -136,14 +136,39 @@ def test_a_failed_run_names_its_step(fail_on, step, how):
     assert f"step {step}" in str(caught.value)
 
 
-def test_a_detector_reading_out_of_range_stops_step_1():
-    class Dead(SyntheticVco):
+def test_a_reading_still_above_range_at_amp_code_0_stops_step_1():
+    class Pinned(SyntheticVco):
         def detector(self, amplitude):
             return trim.DETECTOR_RANGE[1] + 0.5
 
+    vco = Pinned()
     with pytest.raises(trim.TrimError) as caught:
-        trim.trim(Dead())
+        trim.trim(vco)
     assert caught.value.step == 1
+    assert [amp for _, _, amp in vco.calls] == [8, 4, 2, 1, 0]
+
+
+def test_a_dead_tank_stops_step_1_at_once():
+    class Dead(SyntheticVco):
+        def detector(self, amplitude):
+            return 0.0
+
+    vco = Dead()
+    with pytest.raises(trim.TrimError) as caught:
+        trim.trim(vco)
+    assert caught.value.step == 1
+    assert len(vco.calls) == 1
+
+
+def test_an_amplitude_above_the_detector_range_steps_the_amp_code_down():
+    # 480 mV at mid codes reads 138 mV, above the range; code 4 gives 379 mV
+    vco = SyntheticVco(amplitude_at_mid=0.480)
+    assert vco.detector(vco.amplitude(8)) > trim.DETECTOR_RANGE[1]
+    result = trim.trim(vco)
+    assert ("oscillate", 8, 4) in vco.calls
+    assert result.amp_code == 1
+    assert result.amp_mv == pytest.approx(303, abs=1)
+    assert abs(result.freq_err_mhz) < 10
 
 
 def test_a_frequency_that_does_not_move_stops_step_3():

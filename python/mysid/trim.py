@@ -129,19 +129,34 @@ def trim(circuit):
                 raise TrimError(step, f"band {band}, amp {amp}: {error}") from error
         return measured[key]
 
-    def detector_at(step, band, amp):
+    def reading_at(step, band, amp):
         try:
             record = circuit.oscillate(band, amp, settle=True)
             end = record.time[-1]
             reading = measure.mean(record.time, record.detector, end - 3e-9, end)
             measured.setdefault((band, amp), measure.finite("frequency", measure.frequency(record.time, record.tank)))
-            return amplitude_from_detector(reading)
+            return reading
         except (MeasurementError, SimulationError) as error:
             raise TrimError(step, f"band {band}, amp {amp}: {error}") from error
 
+    def detector_at(step, band, amp):
+        """Amplitude from the detector and the amp code it was read at.
+
+        A reading above the detector's range is a tank far over its target, as at
+        cold corners, so the amp code is halved until the reading comes into range.
+        """
+        reading = reading_at(step, band, amp)
+        while reading > DETECTOR_RANGE[1] and amp > CODES[0]:
+            amp //= 2
+            reading = reading_at(step, band, amp)
+        try:
+            return amplitude_from_detector(reading), amp
+        except MeasurementError as error:
+            raise TrimError(step, f"band {band}, amp {amp}: {error}") from error
+
     # 1: amp preset at mid codes
-    first = detector_at(1, MID_CODE, MID_CODE)
-    amp = amp_code_for(first, MID_CODE)
+    first, first_amp = detector_at(1, MID_CODE, MID_CODE)
+    amp = amp_code_for(first, first_amp)
     untrimmed = measured[(MID_CODE, MID_CODE)]
 
     # 2, 3: two codes and the fit
@@ -155,7 +170,8 @@ def trim(circuit):
     band = nearest({code: frequency_at(4, code, amp) for code in neighbours(predicted)})
 
     # 5: amp code at the kept band, then the band again if the amp code moved
-    final_amp = amp_code_for(detector_at(5, band, amp), amp, (first, MID_CODE))
+    amplitude, read_amp = detector_at(5, band, amp)
+    final_amp = amp_code_for(amplitude, read_amp, (first, first_amp))
     if final_amp != amp:
         amp = final_amp
         band = nearest({code: frequency_at(5, code, amp) for code in neighbours(band)})
@@ -185,6 +201,8 @@ class SpiceCircuit:
     """The whole vco in one ngspice instance; codes and enable move by alter, so a mismatch sample stays put."""
 
     ENABLE_AT = 2e-9
+    DISABLE_AT = 30e-9
+    HELD_AFTER = 5e-9
     OSCILLATE_NS = 18
     SETTLE_NS = 30
     START_NS = 110
@@ -195,24 +213,33 @@ class SpiceCircuit:
         self.spice = NgSpice(log=open(self.folder / "ngspice.log", "w"))
         lines = ["mysid trim", f".include {header}", f".include {netlist}"]
         lines += [f".include {Path(root) / 'cells' / name}" for name in ("tank_coil.spice", "vco_core.spice", "vco.spice")]
-        lines += [f".param band={MID_CODE} amp={MID_CODE} vtune_v=0.9 en0=1 ten={self.ENABLE_AT} kick_c=0",
+        lines += [f".param band={MID_CODE} amp={MID_CODE} vtune_v=0.9 en0=1 ten={self.ENABLE_AT} kick_c=0 nbias_held=0",
                   f".include {Path(root) / 'benches' / 'drive.spice'}",
-                  ".save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(det) v(detref)",
+                  ".ic v(xdut.nbias)={nbias_held}",
+                  ".save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(det) v(detref) v(xdut.nbias)",
                   ".options maxstep=5p", ".end"]
         for command in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
             self.spice.command(command)
         self.spice.circuit(lines)
+
+        # An enabled run starts from the enabled operating point, where the diode sets nbias.
+        self.spice.command("op")
+        self.enabled_nbias = float(self.spice.vector("xdut.nbias")[0])
+        self.held_nbias = None
+        self._force_nbias(self.enabled_nbias)
+
+    def _force_nbias(self, value):
+        self.spice.command(f"alterparam nbias_held = {value:.6g}")
+        self.spice.command("reset")
 
     def _codes(self, band, amp):
         for index in range(4):
             self.spice.command(f"alter vband{index} dc = {self.vdd * (band >> index & 1)}")
             self.spice.command(f"alter vamp{index} dc = {self.vdd * (amp >> index & 1)}")
 
-    def _run(self, enabled, charge, stop_ns):
-        low = self.vdd if enabled else 0.0
-        edge = self.ENABLE_AT
-        self.spice.command(f"alter @ven[pwl] = [ 0 {low} {edge} {low} {edge + 100e-12} {self.vdd} ]")
-        self.spice.command(f"alter @ikick[pulse] = [ 0 {charge / 10e-12} {edge + 50e-12} 2e-12 2e-12 8e-12 1 ]")
+    def _run(self, before, after, edge, charge, kick_at, stop_ns):
+        self.spice.command(f"alter @ven[pwl] = [ 0 {before} {edge} {before} {edge + 100e-12} {after} ]")
+        self.spice.command(f"alter @ikick[pulse] = [ 0 {charge / 10e-12} {kick_at} 2e-12 2e-12 8e-12 1 ]")
         self.spice.command("destroy all")
         self.spice.command(f"tran 5p {stop_ns}n")
         get = self.spice.vector
@@ -222,12 +249,28 @@ class SpiceCircuit:
     def oscillate(self, band, amp, settle=False):
         self._codes(band, amp)
         # 150 mV across the 0.65 pF differential tank
-        return self._run(True, 0.65e-12 * 0.150, self.SETTLE_NS if settle else self.OSCILLATE_NS)
+        edge = self.ENABLE_AT
+        return self._run(self.vdd, self.vdd, edge, 0.65e-12 * 0.150, edge + 50e-12,
+                         self.SETTLE_NS if settle else self.OSCILLATE_NS)
 
     def start(self, band, amp):
+        # HELD BIAS
+        # The product sleeps with nbias held on its capacitor at the value left 5 ns
+        # after the disable edge, so the start-up run forces that value on nbias in
+        # its disabled operating point.
         self._codes(band, amp)
+        stop = self.DISABLE_AT + 50e-12 + self.HELD_AFTER
+        self._run(self.vdd, 0.0, self.DISABLE_AT, 0.65e-12 * 0.150, self.ENABLE_AT + 50e-12, f"{stop * 1e9:.4f}")
+        self.held_nbias = float(self.spice.vector("xdut.nbias")[-1])
+        self._force_nbias(self.held_nbias)
+
+        # START-UP
         # 100 uV across the 0.65 pF differential tank, about its kT/C noise
-        return self._run(False, 0.65e-12 * 100e-6, self.START_NS)
+        self._codes(band, amp)
+        edge = self.ENABLE_AT
+        record = self._run(0.0, self.vdd, edge, 0.65e-12 * 100e-6, edge + 50e-12, self.START_NS)
+        self._force_nbias(self.enabled_nbias)
+        return record
 
 
 def main():
@@ -245,6 +288,7 @@ def main():
         return 1
     if result.clamped:
         print(f"note: the fit asked for band code {result.predicted_code:.2f}, clamped to the range")
+    print(f"note: nbias {circuit.enabled_nbias * 1e3:.2f} mV enabled, {circuit.held_nbias * 1e3:.2f} mV held")
     for (band, amp), value in sorted(result.measured.items()):
         print(f"note: band {band} amp {amp} {value / 1e6:.2f} MHz")
     print("\n".join(result.lines()))
