@@ -3,7 +3,7 @@
 import sys
 
 # sizes, overridable as name=value on the command line
-p = dict(wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, rls=10, rdl=45, cdw=10, cdl=5, cbias=15)
+p = dict(wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, rls=10, rdl=65, cdw=10, cdl=5, cbias=15)
 for argument in sys.argv[1:]:
     key, value = argument.split('=')
     p[key] = float(value)
@@ -48,8 +48,8 @@ o.append('')
 o.append('* JOIN DELAY')
 o.append('* The diode joins nbias only after the iref net has discharged onto it. The NAND drops late')
 o.append('* within the falling en edge, so the hold starts before the diode collapses.')
-o.append(f"XRD en slow vss sky130_fd_pr__res_high_po_0p35 L={p['rdl']:g} $ 50 kohm")
-o.append(dev('XCD', 'vss', 'slow', 'vss', p['cdw'], p['cdl'], 1, '0.35 pF, 12 ns to the NAND threshold'))
+o.append(f"XRD en slow vss sky130_fd_pr__res_high_po_0p35 L={p['rdl']:g} $ 72 kohm")
+o.append(dev('XCD', 'vss', 'slow', 'vss', p['cdw'], p['cdl'], 1, '0.35 pF, 15 ns to the NAND threshold'))
 o.append(pdev('XNP1', 'lateb', 'en', 'vdd', 0.42, 0.5))
 o.append(pdev('XNP2', 'lateb', 'slow', 'vdd', 0.42, 0.5))
 o.append(dev('XNN1', 'lateb', 'en', 'stack', 0.42, 0.5))

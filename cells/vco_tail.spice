@@ -21,8 +21,8 @@ XPM mid late vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.12
 * JOIN DELAY
 * The diode joins nbias only after the iref net has discharged onto it. The NAND drops late
 * within the falling en edge, so the hold starts before the diode collapses.
-XRD en slow vss sky130_fd_pr__res_high_po_0p35 L=45 $ 50 kohm
-XCD vss slow vss vss sky130_fd_pr__nfet_01v8 L=5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.35 pF, 12 ns to the NAND threshold
+XRD en slow vss sky130_fd_pr__res_high_po_0p35 L=65 $ 72 kohm
+XCD vss slow vss vss sky130_fd_pr__nfet_01v8 L=5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.35 pF, 15 ns to the NAND threshold
 XNP1 lateb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNP2 lateb slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNN1 lateb en stack vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
