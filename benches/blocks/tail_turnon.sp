@@ -1,10 +1,13 @@
-* vco_tail enable from the disabled state, iref on, code 8
-.param vdd=1.8
+* vco_tail enable from the disabled state with nbias held, code 8
+.param vdd=1.8 nbias_held=0
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
-Iref vdd iref 20u
-Rref vdd iref 10meg
+Vbias biasrail 0 1.8
+Iset refgate 0 20u
+XREFD refgate refgate biasrail biasrail sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XREFO iref refgate biasrail biasrail sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Ciref iref 0 100f
 
 * ENABLE AND TRIM BITS
 Ven enin 0 dc 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -24,6 +27,7 @@ Vhold hold 0 0.25
 Rhold hold tail 100
 Ctail tail 0 30f
 Xtail tail nbias iref en amp0 amp1 amp2 amp3 vdd 0 vco_tail
+.ic v(nbias)={nbias_held}
 
 * BUFFER AND DETECTOR SINKS
 * Stand-ins for the sinks that share nbias: 30 and 4 fingers, each group behind its own en switch.
@@ -66,7 +70,7 @@ XT2 dets nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.5
 XT3 dets nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XT4 dets nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-.save i(vhold) v(en) v(vdd)
+.save i(vhold) v(en) v(vdd) v(nbias)
 .control
 * The final current comes from the enabled operating point, because the small rest of the
 * nbias kick decays over tens of ns, longer than the run.
@@ -77,7 +81,12 @@ alter ven dc = $vhigh
 op
 let ifin = -i(vhold)
 set ifin = $&ifin
-alter ven dc = 0
+
+* nbias is forced to its enabled value in the disabled operating point. The
+* product holds it a disable kick lower, which the whole-circuit wake bench covers.
+let enabled_nbias = v(nbias)
+alterparam nbias_held = $&enabled_nbias
+reset
 
 * Settling counts the last time outside 10% of the final current, overshoot included.
 tran 2p 21n
