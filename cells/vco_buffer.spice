@@ -20,7 +20,7 @@ XEP outp en sinkp vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=8.7 as=8.7 pd=
 XEN outn en sinkn vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
 
 * SINKS
-* 28 mirror fingers a side, 150 uA with the sink VDS above the diode; one instance, since only the ratio matters
-XSP sinkp nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=84 nf=28 ad=24.4 as=24.4 pd=184.2 ps=184.2
-XSN sinkn nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=84 nf=28 ad=24.4 as=24.4 pd=184.2 ps=184.2
+* 28 mirror fingers of 6/0.5 a side, 150 uA with the sink VDS above the diode; one instance, since only the ratio matters
+XSP sinkp nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=168 nf=28 ad=48.72 as=48.72 pd=352.2 ps=352.2
+XSN sinkn nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=168 nf=28 ad=48.72 as=48.72 pd=352.2 ps=352.2
 .ends

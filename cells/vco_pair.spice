@@ -1,8 +1,9 @@
 .subckt vco_pair tankp tankn tail vdd vss
 * NMOS PAIR
-* 30 um at 175 uA is 5.8 uA/um, gm/ID 16 at tt, moderate inversion
-XMN1 tankp tankn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
-XMN2 tankn tankp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
+* 45 um at 150 uA is 3.3 uA/um, moderate inversion. The width lowers VGS at
+* ss_cold, where the stack sets the tail current at balance.
+XMN1 tankp tankn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=45 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+XMN2 tankn tankp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=45 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
 
 * PMOS PAIR
 * Minimum length and 0.9 uA/um keep VSG near 0.9 V at ss_cold, so the stack fits

@@ -3,7 +3,7 @@
 import sys
 
 # sizes, overridable as name=value on the command line
-p = dict(wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, rls=10, rdl=65, cdw=10, cdl=5, cbias=15)
+p = dict(wf=6, wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, rls=10, rdl=65, cdw=10, cdl=5, cbias=15)
 for argument in sys.argv[1:]:
     key, value = argument.split('=')
     p[key] = float(value)
@@ -24,7 +24,7 @@ def pdev(name, d, g, s, w, l, note=None):
     return line + (f" $ {note}" if note else "")
 
 def finger(name, d, note=None):
-    return dev(name, d, 'nbias', 'vss', 3, 0.5, 1, note)
+    return dev(name, d, 'nbias', 'vss', p['wf'], 0.5, 1, note)
 
 o = []
 o.append('.subckt vco_tail tail nbias iref en amp0 amp1 amp2 amp3 vdd vss')
@@ -36,7 +36,7 @@ o.append('* XR2 drops iref by 0.22 V, so the diode drains sit near the output fi
 o.append('* mirror ratio holds at the tail\'s level.')
 o.append(f"XR2 dgate ref vss sky130_fd_pr__res_high_po_0p35 L={p['rls']:g} $ 11 kohm level shift")
 for i in range(4):
-    o.append(dev(f'XD{i+1}', 'ref', 'dgate', 'vss', 3, 0.5, 1, '5 uA, gm/ID 17' if i == 0 else None))
+    o.append(dev(f'XD{i+1}', 'ref', 'dgate', 'vss', p['wf'], 0.5, 1, '5 uA, gm/ID 20' if i == 0 else None))
 o.append('')
 o.append('* NBIAS ISOLATION')
 o.append('* While en is low the middle node sits at vdd, so the nbias-side device is held at VGS = -nbias')

@@ -17,6 +17,8 @@ let stack_mv = 1e3 * stack
 let margin_mv = 1e3 * margin
 let tail_mv = 1e3 * v(tail)
 let i_tail_ua = -1e6 * i(vsupply)
+let gm_pair_ms = 0.5e3 * (@m.xpair.xmn1.msky130_fd_pr__nfet_01v8[gm] + @m.xpair.xmp1.msky130_fd_pr__pfet_01v8[gm])
+echo "gm_pair_ms = $&gm_pair_ms"
 echo "vsg_p_mv = $&vsg_p_mv"
 echo "vgs_n_mv = $&vgs_n_mv"
 echo "v_switch_mv = $&v_switch_mv"
