@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = benches/blocks.toml
 
-.PHONY: all typical test pytest signoff gmid block review crossings clean
+.PHONY: all typical test pytest signoff layout gmid block review crossings clean
 
 all: typical
 
@@ -18,10 +18,14 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# CORE LAYOUT
+layout:
+	$(PYTHON) layout/vco_core.py
 
 # GM/ID TABLES
 gmid:
@@ -47,13 +51,14 @@ review:
 	signoff sim $(BLOCKS) bank_steps --corner ff_hot
 	signoff sim $(BLOCKS) kick_step --corner tt
 
-# Each block's shortest bench at the crossings of the specification's ranges.
+# Each block's shortest bench and the trim at every crossing of the specification's
+# ranges, then doc/crossings.rst from their logs.
+CROSSINGS = $(shell sed -n 's/^name = "\(x_[^"]*\)"/\1/p' benches/crossings.toml | paste -sd, -)
+CROSSING_BENCHES = pair_stack varactor_cv bank_steps tail_ratio buffer_gain detector_transfer trim
+
 crossings:
-	for corner in x_ss_cold_lowcap x_ff_hot_highcap x_ff_hot_1v7; do \
-		for bench in pair_stack varactor_cv bank_steps tail_ratio buffer_gain detector_transfer; do \
-			signoff sim $(BLOCKS) $$bench --corner $$corner; \
-		done; \
-	done
+	signoff sim $(BLOCKS) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
+	$(PYTHON) benches/crossings_table.py build/crossings > doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -19,19 +19,26 @@ X3G tankp tankn band3 vdd vss vco_bank_unit
 X3H tankp tankn band3 vdd vss vco_bank_unit
 
 * FIXED PAD
-* Trimmed at integration to centre code 8 at 2.45 GHz. Resize both sides together.
-XPADP tankp vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.51 pF
-XPADN tankn vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.51 pF
+* The pad puts 2.45 GHz near code 5 at tt, not code 8. Cold corners at 1.7 V with
+* MIM low sit about 8.6 codes higher and hot ones with MIM high 3.8 codes lower,
+* so this keeps a spare code at each end. After extraction shrink both sides
+* together by the added tank wiring, at about 1 MHz per fF a side.
+XPADP tankp vss sky130_fd_pr__cap_mim_m3_1 W=16.1 L=16.1 $ 530 fF, code 5.1 at tt
+XPADN tankn vss sky130_fd_pr__cap_mim_m3_1 W=16.1 L=16.1 $ 530 fF, code 5.1 at tt
 .ends vco_bank
 
 .subckt vco_bank_unit tankp tankn bit vdd vss
 
 * SERIES CAPACITORS
-XCP tankp platep sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 $ 21 fF a side
-XCN tankn platen sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 $ 21 fF a side
+* The off plate leaves 6.5 fF of each 23.8 fF on the tank, so the LSB is 17.3 fF at
+* tt. Larger steps pass 21 MHz at the trim point with MIM high, smaller ones lose
+* the spare codes at the MIM low corners.
+XCP tankp platep sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 $ 23.8 fF, 17 MHz steps at tt
+XCN tankn platen sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 $ 23.8 fF, 17 MHz steps at tt
 
 * SWITCH
-XSW platep bit platen vss sky130_fd_pr__nfet_01v8 W=7.5 L=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ Ron 100 ohm, MSB Q 65 at tt
+* Width scales with the unit to hold the MSB Q at ss_hot, where Ron is highest.
+XSW platep bit platen vss sky130_fd_pr__nfet_01v8 W=8.5 L=0.15 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ MSB Q 41 at ss_hot
 
 * PLATE BIAS
 * The pull-up is kept short because its inverted gate loads the off plate.

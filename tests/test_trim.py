@@ -189,6 +189,17 @@ def test_amp_code_from_two_readings_follows_their_line():
     assert trim.amp_code_for(0.250, 0, (0.200, 8)) == trim.amp_code_for(0.250, 0)
 
 
+def test_close_readings_do_not_make_a_line():
+    # 290 and 292 mV one code apart would put 300 mV four codes up
+    assert trim.amp_code_for(0.290, 7, (0.292, 8)) == trim.amp_code_for(0.290, 7) == 8
+    assert trim.amp_code_for(0.292, 8, (0.290, 7)) == trim.amp_code_for(0.292, 8) == 9
+
+
+def test_a_line_far_steeper_than_the_current_is_not_trusted():
+    # 300 mV over three codes is six times the proportional slope
+    assert trim.amp_code_for(0.250, 5, (0.550, 8)) == trim.amp_code_for(0.250, 5)
+
+
 class OffsetVco(SyntheticVco):
     """Amplitude rises faster than the current: 0.25 V at code 0, 0.45 V at code 8."""
 

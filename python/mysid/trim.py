@@ -74,15 +74,18 @@ def amp_code_for(amplitude, code, other=None):
     """The amp code that moves the amplitude to the target.
 
     With one reading the amplitude is taken as proportional to the tail current.
-    With a second (amplitude, code) pair the line through both is used, since
-    the pair leaves the current-limited regime at high current.
+    A second (amplitude, code) pair at least three codes away gives a line through
+    both, since the pair leaves the current-limited regime at high current. Two
+    readings closer than that, or a slope far from the proportional one, are not
+    trusted: their difference is mostly detector and band-to-band error.
     """
     if not (math.isfinite(amplitude) and amplitude > 0):
         raise MeasurementError(f"amplitude {amplitude!r} can't set the current")
     wanted = (UNITS_AT_CODE_0 + code) * TARGET_AMPLITUDE / amplitude - UNITS_AT_CODE_0
-    if other is not None and other[1] != code:
+    if other is not None and abs(other[1] - code) >= 3:
         slope = (other[0] - amplitude) / (other[1] - code)
-        if slope > 0:
+        proportional = amplitude / (UNITS_AT_CODE_0 + code)
+        if 0.3 * proportional <= slope <= 3 * proportional:
             wanted = code + (TARGET_AMPLITUDE - amplitude) / slope
     return min(max(int(round(wanted)), CODES[0]), CODES[-1])
 

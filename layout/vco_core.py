@@ -1,0 +1,874 @@
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+# SIZES
+# Every drawn size is here, in um. Finger widths follow the schematic's W/nf.
+PAIR_N = dict(w=4.5, l=0.15, fingers=5)     # a quad half; W=45 nf=9 does not split in two
+PAIR_P = dict(w=5, l=0.15, fingers=20)
+VARACTOR = dict(w=5, l=0.5, fingers=8)
+UNIT_CAP = 3.3                              # MIM W = L
+PAD_W, PAD_L = 16.1, 16.1
+BANK_SWITCH = dict(w=8.5, l=0.15)
+PULL_DOWN = dict(w=0.42, l=6)
+PULL_UP = dict(w=0.42, l=2)
+BIT_ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]   # bottom to top
+MIRROR = dict(w=6, l=0.5)
+DIODE_FINGERS = 4
+ALWAYS_ON = 33
+LEG_FINGERS = [3, 6, 12, 24]
+MIRROR_ROWS = 3
+LEG_SWITCH = dict(w=3, l=0.15)
+LEG_SWITCHES = [1, 2, 4, 8]
+ENABLE = dict(w=6, l=0.15, fingers=8)
+KEEP_ALIVE = dict(w=0.42, l=3.3)
+HOLD_CAP = dict(w=5, l=2, fingers=12, count=15)
+HOLD_CAP_ROW = 15                           # fingers a row
+BLOCK = dict(w=2, l=0.5)                    # iref block switch
+ISOLATION = dict(w=1, l=0.5)
+MIDDLE_PULL_UP = dict(w=0.42, l=0.5)
+GATE = dict(w=0.42, l=0.5)                  # NAND and inverter devices
+DELAY_CAP = dict(w=10, l=5)
+SHIFT_RES = 10
+DELAY_RES = 65
+DELAY_SEGMENTS = 3
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "boundary": (235, 4),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+GRID = 0.005
+SD = 0.33                                   # contacted source or drain strip
+BAR_GAP = 0.30                              # diffusion to gate contact bar
+
+# PLACEMENT
+TANK_X = 18.85                              # centre of the met4 tank bars, beside the MIM column
+TANK_BAR = 2.2
+MIM_X = 15.75                               # centre of the bank's MIM column
+VSS_RAIL = (21.2, 22.0)
+VDD_RAIL = (20.1, 20.9)
+EDGE = 22.2
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Sheet:
+    def __init__(self, cell, flip=False):
+        self.cell = cell
+        self.flip = flip
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if self.flip:
+            x0, x1 = -x0, -x1
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            return
+        number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+    def label(self, layer, text, x, y):
+        number, texttype = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (snap(-x if self.flip else x), snap(y)), layer=number, texttype=texttype))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        sx = snap(x0 + (x1 - x0 - (nx * size + (nx - 1) * space)) / 2)
+        sy = snap(y0 + (y1 - y0 - (ny * size + (ny - 1) * space)) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+    # VIAS
+    def via1(self, x, y, nx=1, ny=1):
+        w, h = nx * 0.32 - 0.17, ny * 0.32 - 0.17
+        self.cuts("via1", x - w / 2, y - h / 2, x + w / 2, y + h / 2, 0.15, 0.17)
+        for layer in ("met1", "met2"):
+            self.rect(layer, x - w / 2 - 0.085, y - h / 2 - 0.085, x + w / 2 + 0.085, y + h / 2 + 0.085)
+
+    def via2(self, x, y, nx=1, ny=1):
+        w, h = nx * 0.4 - 0.2, ny * 0.4 - 0.2
+        self.cuts("via2", x - w / 2, y - h / 2, x + w / 2, y + h / 2, 0.2, 0.2)
+        self.rect("met2", x - w / 2 - 0.085, y - h / 2 - 0.085, x + w / 2 + 0.085, y + h / 2 + 0.085)
+        self.rect("met3", x - w / 2 - 0.15, y - h / 2 - 0.15, x + w / 2 + 0.15, y + h / 2 + 0.15)
+
+    def via3(self, x, y, nx=1, ny=1):
+        w, h = nx * 0.4 - 0.2, ny * 0.4 - 0.2
+        self.cuts("via3", x - w / 2, y - h / 2, x + w / 2, y + h / 2, 0.2, 0.2)
+        for layer in ("met3", "met4"):
+            self.rect(layer, x - w / 2 - 0.15, y - h / 2 - 0.15, x + w / 2 + 0.15, y + h / 2 + 0.15)
+
+    def stack(self, x, y, bottom, top):
+        if bottom <= 1 < top:
+            self.via1(x, y)
+        if bottom <= 2 < top:
+            self.via2(x, y)
+        if bottom <= 3 < top:
+            self.via3(x, y)
+
+    # TAPS
+    def tap(self, x0, y0, x1, y1, kind):
+        self.rect("tap", x0, y0, x1, y1)
+        self.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+        self.rect("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+        self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
+        self.rect("met1", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+
+    # TRANSISTOR
+    def mos(self, x, y, w, l, nf, kind, bars=None, bare=()):
+        """Vertical fingers on one diffusion. Every strip is contacted in li, and up
+        to met1 unless it is listed in bare.
+
+        bars lists (first gate, last gate, side) runs of gates joined by a
+        contacted poly bar above ("top") or below ("bottom") the diffusion."""
+        pitch = l + SD
+        width = nf * pitch + SD
+        self.rect("diff", x, y, x + width, y + w)
+        self.rect("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + width + 0.125, y + w + 0.125)
+        strips = [x + k * pitch + SD / 2 for k in range(nf + 1)]
+        gates = [x + SD + k * pitch + l / 2 for k in range(nf)]
+
+        count = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)
+        span = count * 0.34 - 0.17
+        cy = y + (w - span) / 2
+        mcount = max(1, int((w - 0.29) / 0.36 + 1e-6) + 1)
+        mspan = mcount * 0.36 - 0.19
+        my = y + (w - mspan) / 2
+        for k, sx in enumerate(strips):
+            for j in range(count):
+                self.rect("licon", sx - 0.085, cy + j * 0.34, sx + 0.085, cy + j * 0.34 + 0.17)
+            self.rect("li", sx - 0.085, min(y, cy - 0.08), sx + 0.085, max(y + w, cy + span + 0.08))
+            if k in bare:
+                continue
+            for j in range(mcount):
+                self.rect("mcon", sx - 0.085, my + j * 0.36, sx + 0.085, my + j * 0.36 + 0.17)
+            self.rect("met1", sx - 0.13, min(y, my - 0.06), sx + 0.13, max(y + w, my + mspan + 0.06))
+
+        if bars is None:
+            bars = [(0, nf - 1, "top")]
+        reach = [set() for _ in range(nf)]
+        for first, last, side in bars:
+            for k in range(first, last + 1):
+                reach[k].add(side)
+        for k, gx in enumerate(gates):
+            top = y + w + (BAR_GAP if "top" in reach[k] else 0.13)
+            bottom = y - (BAR_GAP if "bottom" in reach[k] else 0.13)
+            self.rect("poly", gx - l / 2, bottom, gx + l / 2, top)
+
+        contacts = []
+        for first, last, side in bars:
+            bx0, bx1 = gates[first] - l / 2, gates[last] + l / 2
+            if bx1 - bx0 < 0.47:
+                middle = (bx0 + bx1) / 2
+                bx0, bx1 = middle - 0.235, middle + 0.235
+            by0 = y + w + BAR_GAP if side == "top" else y - BAR_GAP - 0.37
+            self.rect("poly", bx0, by0, bx1, by0 + 0.37)
+            n = max(1, int((bx1 - bx0 - 0.33) / 0.34 + 1e-6) + 1)
+            s = n * 0.34 - 0.17
+            lx = snap(bx0 + (bx1 - bx0 - s) / 2)
+            for i in range(n):
+                self.rect("licon", lx + i * 0.34, by0 + 0.1, lx + i * 0.34 + 0.17, by0 + 0.27)
+            self.rect("npc", lx - 0.1, by0, lx + s + 0.1, by0 + 0.37)
+            self.rect("li", lx - 0.08, by0 + 0.07, lx + s + 0.08, by0 + 0.30)
+            m = max(1, int((s - 0.01) / 0.36 + 1e-6) + 1)
+            ms = m * 0.36 - 0.19
+            mx = snap(lx + (s - ms) / 2)
+            for i in range(m):
+                self.rect("mcon", mx + i * 0.36, by0 + 0.1, mx + i * 0.36 + 0.17, by0 + 0.27)
+            box = (min(mx - 0.06, lx - 0.08), by0 + 0.04, max(mx + ms + 0.06, lx + s + 0.08), by0 + 0.33)
+            self.rect("met1", *box)
+            contacts.append(box)
+        return dict(strips=strips, gates=gates, x0=x, x1=x + width, y0=y, y1=y + w, bars=contacts)
+
+    def rotated(self, draw, dx, dy):
+        """Draw with a scratch sheet and place it turned by 90 degrees."""
+        scratch = gdstk.Cell("scratch")
+        result = draw(Sheet(scratch))
+        for polygon in scratch.polygons:
+            polygon.rotate(math.pi / 2)
+            polygon.translate(dx, dy)
+            if self.flip:
+                polygon.mirror((0, 0), (0, 1))
+            polygon.points[:] = [[snap(px), snap(py)] for px, py in polygon.points]
+            self.cell.add(polygon)
+        return result
+
+    # MIM CAPACITOR
+    def mim(self, x0, y0, x1, y1, stripes, reach):
+        """Top plate contacted by via3 rows under met4 stripes that run out to x = reach.
+
+        The met4 covers little of the capm, because Magic counts met4 over capm as
+        coupling to the bottom plate although the top plate shields it."""
+        self.rect("capm", x0, y0, x1, y1)
+        pitch = (y1 - y0) / stripes
+        for k in range(stripes):
+            cy = snap(y0 + (k + 0.5) * pitch)
+            self.cuts("via3", x0 + 0.2, cy - 0.1, x1 - 0.2, cy + 0.1, 0.2, 0.2)
+            self.rect("met4", min(x0 + 0.1, reach), cy - 0.25, max(x1 - 0.1, reach), cy + 0.25)
+
+    # POLY RESISTOR
+    def resistor(self, x, y, length):
+        """res_high_po_0p35 along x from x, centred on y, with slot contacts at both ends."""
+        body0, body1 = x + 2.08, x + 2.08 + length
+        end = body1 + 2.08
+        self.rect("poly", x, y - 0.175, end, y + 0.175)
+        self.rect("polyres", body0, y - 0.175, body1, y + 0.175)
+        self.rect("rpm", x - 0.2, y - 0.635, end + 0.2, y + 0.635)
+        self.rect("psdm", x - 0.775, y - 0.95, end + 0.775, y + 0.95)
+        self.rect("npc", x - 0.095, y - 0.27, end + 0.095, y + 0.27)
+        terminals = []
+        for c0 in (x + 0.08, body1):
+            self.rect("licon", c0, y - 0.095, c0 + 2.0, y + 0.095)
+            self.rect("li", c0 - 0.08, y - 0.175, c0 + 2.08, y + 0.175)
+            self.cuts("mcon", c0, y - 0.085, c0 + 2.0, y + 0.085, 0.17, 0.19)
+            self.rect("met1", c0 - 0.08, y - 0.145, c0 + 2.08, y + 0.145)
+            terminals.append((c0 + 1.0, y))
+        return terminals
+
+
+# PAIR
+def quad(sheet, y, size, kind, bus_x):
+    """Common-centroid quad: device A (drain tankp) and B (drain tankn), each in two halves.
+
+    Sources are contacted in li only and collected by a met1 bus outside the
+    diffusion, which keeps met1 beside the drains to the drain strips alone.
+    bus_x gives, for the left half, where its bus ends; the right half mirrors it."""
+    w, l, nf = size["w"], size["l"], size["fingers"]
+    half = nf * (l + SD) + SD
+    gap = 0.75
+    lower, upper = y, y + w + 1.7
+    target = {"A": -TANK_X, "B": TANK_X}
+    other = {"A": "B", "B": "A"}
+    tracks = (w / 2, w - 0.6)
+    sources = set(range(0, nf + 1, 2))
+    buses = []
+    # (row, (device, bar side) left, right); in the upper row the gates cross over on met2
+    rows = ((lower, ("B", "top"), ("A", "top")), (upper, ("A", "top"), ("B", "bottom")))
+    for row_y, left, right in rows:
+        crossing = target[left[0]] > 0
+        for index, (x0, (name, side)) in enumerate(((-gap - half, left), (gap, right))):
+            device = sheet.mos(x0, row_y, w, l, nf, kind, bars=[(0, nf - 1, side)], bare=sources)
+            track = row_y + tracks[index if crossing else 0]
+            for k, sx in enumerate(device["strips"]):
+                if k not in sources:
+                    sheet.via1(sx, track)
+            tx = target[name]
+            sheet.rect("met2", min(x0, tx) - 0.25, track - 0.2, max(device["x1"], tx) + 0.25, track + 0.2)
+            sheet.stack(tx, track, 2, 4)
+
+            # source bus on the side away from the gate bar
+            if side == "top":
+                bus0, bus1, li0, li1 = row_y - 0.66, row_y - 0.31, row_y - 0.62, row_y
+            else:
+                bus0, bus1, li0, li1 = row_y + w + 0.31, row_y + w + 0.66, row_y + w, row_y + w + 0.62
+            first, last = device["strips"][0], device["strips"][-1]
+            for k in sources:
+                sx = device["strips"][k]
+                sheet.rect("li", sx - 0.085, li0, sx + 0.085, li1)
+            lb0, lb1 = (bus0 + 0.04, bus1 - 0.04)
+            sheet.rect("li", first - 0.085, lb0, last + 0.085, lb1)
+            sheet.cuts("mcon", first - 0.085, lb0 + 0.05, last + 0.085, lb1 - 0.05, 0.17, 0.19)
+            outward = -1 if x0 < 0 else 1
+            end = outward * bus_x
+            sheet.rect("met1", min(first - 0.13, end), bus0, max(last + 0.13, end), bus1)
+            buses.append((end, (bus0 + bus1) / 2))
+
+            # gate to the far tank net
+            bx0, by0, bx1, by1 = device["bars"][0]
+            gx = target[other[name]]
+            cy = (by0 + by1) / 2
+            if row_y == upper:
+                # the jumper runs out from the bar, clear of the other half's source bus; below, it
+                # lands on the lower row's gate stack of the same net
+                vx = bx1 - 0.16 if gx > 0 else bx0 + 0.16
+                jy = cy + 0.6 if side == "top" else lower + w + 0.485
+                sheet.via1(vx, cy)
+                sheet.rect("met2", vx - 0.16, min(cy, jy), vx + 0.16, max(cy, jy))
+                sheet.rect("met2", min(vx, gx) - 0.16, jy - 0.16, max(vx, gx) + 0.16, jy + 0.16)
+                sheet.stack(gx, jy, 2, 4)
+            else:
+                sheet.rect("met1", min(bx0, gx), by0, max(bx1, gx), by1)
+                sheet.stack(gx, cy, 1, 4)
+
+    # stacks of one tank net on one side are merged, so they keep no narrow gaps
+    for tx in (-TANK_X, TANK_X):
+        sheet.rect("met3", tx - 0.25, lower + tracks[0] - 0.25, tx + 0.25, upper + w + 1.085 + 0.25)
+    return dict(lower=lower, upper=upper, top=upper + w + 0.67, bottom=lower - 0.67,
+                width=gap + half, buses=buses)
+
+
+def pmos_pair(sheet, y):
+    rail = (VDD_RAIL[0] + VDD_RAIL[1]) / 2
+    q = quad(sheet, y, PAIR_P, "p", rail + 0.16)
+    for x, cy in q["buses"]:
+        sheet.via1(x - 0.16 * (1 if x > 0 else -1), cy)
+    for row_y in (q["lower"], q["upper"]):
+        sheet.tap(-0.35, row_y + 0.2, 0.35, row_y + PAIR_P["w"] - 0.2, "n")
+        sheet.rect("met1", -0.31, row_y - 0.66, 0.31, row_y + PAIR_P["w"] - 0.2)
+        sheet.rect("met1", -0.9, row_y - 0.66, 0.9, row_y - 0.31)
+    sheet.rect("nwell", -q["width"] - 0.4, q["lower"] - 0.9, q["width"] + 0.4, q["upper"] + PAIR_P["w"] + 0.9)
+    return q
+
+
+# VARACTOR
+def varactor(sheet, y):
+    w, l, nf = VARACTOR["w"], VARACTOR["l"], VARACTOR["fingers"]
+    half = nf * (l + SD) + SD
+    gap = 1.2
+    for flip in (False, True):
+        side = Sheet(sheet.cell, flip)
+        device = side.mos(-gap - half, y, w, l, nf, "p")
+        for sx in device["strips"]:
+            side.via1(sx, y + w / 2)
+        bx0, by0, bx1, by1 = device["bars"][0]
+        side.rect("met1", -TANK_X, by0, bx1, by1)
+        side.stack(-TANK_X, (by0 + by1) / 2, 1, 4)
+    sheet.rect("met2", -gap - half - 0.2, y + w / 2 - 0.2, gap + half + 0.2, y + w / 2 + 0.2)
+    sheet.tap(-0.4, y + 0.3, 0.4, y + w - 0.3, "n")
+    sheet.via1(0, y + w / 2)
+    sheet.rect("nwell", -gap - half - 0.4, y - 0.5, gap + half + 0.4, y + w + 0.5)
+    sheet.label("met2", "vtune", 0, y + w / 2)
+    return y + w + 0.67
+
+
+# BANK
+UNIT_PITCH = UNIT_CAP + 1.5                 # bottom plates 1.2 apart
+BAND_X = [-1.35, -0.45, 0.45, 1.35]
+PLATE_VIA_X = MIM_X - UNIT_CAP / 2 - 0.65
+
+
+def bank_unit(sheet, y, bit):
+    ws, ls = BANK_SWITCH["w"], BANK_SWITCH["l"]
+
+    # switch, turned so that its gate runs along the unit
+    sheet.rotated(lambda s: s.mos(0, 0, ws, ls, 1, "n"), ws / 2, y + 0.25)
+    sheet.rect("met1", -ws / 2 - 0.63, y + 0.49, -ws / 2 - 0.34, y + 2.95)
+
+    # bit line across the unit, onto its band line
+    gate_x = ws / 2 + 1.09 + 2 * SD + PULL_DOWN["l"] - SD - PULL_UP["l"] / 2
+    sheet.rect("met1", -gate_x - 0.15, y + 2.66, gate_x + 0.15, y + 2.95)
+    sheet.stack(BAND_X[bit], y + 2.805, 1, 3)
+
+    for flip, line in ((False, 0.895), (True, 0.415)):
+        side = Sheet(sheet.cell, flip)
+        line_y = y + line
+
+        # plate connection
+        side.via1(-ws / 2 + 0.35, line_y)
+        side.rect("met2", -PLATE_VIA_X - 0.2, line_y - 0.16, -ws / 2 + 0.51, line_y + 0.16)
+        side.rect("met2", -PLATE_VIA_X - 0.16, line_y - 0.16, -PLATE_VIA_X + 0.16, y + 1.285)
+        side.via2(-PLATE_VIA_X, y + 1.1)
+        cap0 = y + (UNIT_PITCH - UNIT_CAP) / 2
+        side.mim(-MIM_X - UNIT_CAP / 2, cap0, -MIM_X + UNIT_CAP / 2, cap0 + UNIT_CAP, 1, -TANK_X)
+        side.rect("met3", -MIM_X - UNIT_CAP / 2 - 0.14, cap0 - 0.14, -PLATE_VIA_X + 0.35, cap0 + UNIT_CAP + 0.14)
+
+        # pull-down to vss
+        x0 = -ws / 2 - 1.09 - 2 * SD - PULL_DOWN["l"]
+        down = side.mos(x0, y + 1.9, PULL_DOWN["w"], PULL_DOWN["l"], 1, "n")
+        inner, outer = down["strips"][1], down["strips"][0]
+        side.via1(inner, y + 2.11)
+        side.rect("met2", inner - 0.16, line_y - 0.16, inner + 0.16, y + 2.27)
+        side.rect("met1", outer - 0.13, y + 1.2, outer + 0.13, y + 1.9)
+        side.rect("met1", -VSS_RAIL[1] + 0.2, y + 1.2, outer + 0.13, y + 1.5)
+        side.via1(-(VSS_RAIL[0] + VSS_RAIL[1]) / 2, y + 1.35)
+        side.tap(x0 - 1.3, y + 1.05, x0 - 0.7, y + 1.65, "p")
+
+        # pull-up to vdd
+        up = side.mos(x0, y + 3.35, PULL_UP["w"], PULL_UP["l"], 1, "p")
+        inner, outer = up["strips"][1], up["strips"][0]
+        side.via1(inner, y + 3.56)
+        side.rect("met2", inner - 0.16, line_y - 0.16, inner + 0.16, y + 3.72)
+        side.via1(outer, y + 3.56)
+        side.rect("met2", -VDD_RAIL[1], y + 3.40, outer + 0.16, y + 3.72)
+        side.tap(x0 - 1.1, y + 3.35, x0 - 0.6, y + 3.77, "n")
+        side.via1(x0 - 0.85, y + 3.56)
+        side.rect("nwell", x0 - 1.35, y + 3.1, up["x1"] + 0.24, y + 4.02)
+        gx = up["gates"][0]
+        side.rect("met1", gx - 0.15, y + 2.66, gx + 0.15, y + 4.40)
+
+
+def pads(sheet, y):
+    """Fixed pads with one vss bottom plate; returns the top of the plate."""
+    cap0 = y + 1.04
+    stripes = max(1, round(PAD_L / 4))
+    sheet.mim(-1.5 - PAD_W, cap0, -1.5, cap0 + PAD_L, stripes, -TANK_X)
+    sheet.mim(1.5, cap0, 1.5 + PAD_W, cap0 + PAD_L, stripes, TANK_X)
+    sheet.rect("met3", -1.64 - PAD_W, y, 1.64 + PAD_W, cap0 + PAD_L + 0.14)
+    sheet.via2(0, y + 0.6, nx=int((2 * PAD_W) / 0.4) - 1)
+    sheet.via1(0, y + 0.25, nx=int((2 * PAD_W) / 0.32) - 1)
+    sheet.rect("met2", -PAD_W, y + 0.09, PAD_W, y + 0.7)
+    sheet.rect("met1", -VSS_RAIL[1] + 0.2, y + 0.05, VSS_RAIL[1] - 0.2, y + 0.45)
+    for x in (-(VSS_RAIL[0] + VSS_RAIL[1]) / 2, (VSS_RAIL[0] + VSS_RAIL[1]) / 2):
+        sheet.via1(x, y + 0.25)
+    for x in (-18.6, -6.0, 6.0, 18.6):
+        sheet.tap(x - 0.4, y - 0.05, x + 0.4, y + 0.55, "p")
+    return cap0 + PAD_L + 0.14
+
+
+# TAIL
+RAIL_X = [-12.9, -13.8, -14.7, -15.6, -16.5, -17.4]     # met4 risers, left side
+RISER = dict(zip(["rail", "leg0", "leg1", "leg2", "leg3", "ref"], RAIL_X))
+EN_X = 17.4
+NBIAS_X = 18.5
+TAIL_X = 3.0                                # met3 drops from the NMOS pair sources
+TAP_X = (-19.0, -6.0, 6.0, 19.0)
+
+
+def vss_line(sheet, y, taps=TAP_X):
+    """met1 ground line with its substrate taps, tied to both vss rails."""
+    sheet.rect("met1", -VSS_RAIL[1] + 0.2, y, VSS_RAIL[1] - 0.2, y + 0.3)
+    for x in (-(VSS_RAIL[0] + VSS_RAIL[1]) / 2, (VSS_RAIL[0] + VSS_RAIL[1]) / 2):
+        sheet.via1(x, y + 0.15)
+    for x in taps:
+        sheet.tap(x - 0.4, y - 0.1, x + 0.4, y + 0.4, "p")
+
+
+def riser(sheet, net, y):
+    x = RISER[net]
+    sheet.via2(x, y)
+    sheet.via3(x, y)
+
+
+def enable_row(sheet, y):
+    w, l, nf = ENABLE["w"], ENABLE["l"], ENABLE["fingers"]
+    width = nf * (l + SD) + SD
+    device = sheet.mos(-width / 2, y, w, l, nf, "n")
+    tail_y, rail_y = y + 1.0, y + w - 1.0
+    for k, sx in enumerate(device["strips"]):
+        sheet.via1(sx, tail_y if k % 2 == 0 else rail_y)
+    sheet.rect("met2", RISER["rail"] - 0.25, rail_y - 0.2, device["x1"], rail_y + 0.2)
+    riser(sheet, "rail", rail_y)
+    bx0, by0, bx1, by1 = device["bars"][0]
+    sheet.rect("met1", bx0, by0, EN_X + 0.25, by1)
+    sheet.stack(EN_X, (by0 + by1) / 2, 1, 4)
+    sheet.label("met1", "en", (bx0 + bx1) / 2, (by0 + by1) / 2)
+    en_y = (by0 + by1) / 2
+
+    # keep-alive leg beside it, drain on the tail track
+    keep = sheet.mos(4.0, tail_y - KEEP_ALIVE["w"] / 2, KEEP_ALIVE["w"], KEEP_ALIVE["l"], 1, "n")
+    sheet.via1(keep["strips"][0], tail_y)
+    sheet.rect("met2", -TAIL_X - 0.25, tail_y - 0.2, keep["strips"][0] + 0.2, tail_y + 0.2)
+    sheet.rect("met1", keep["strips"][1] - 0.13, y - 0.75, keep["strips"][1] + 0.13, keep["y1"])
+    bx0, by0, bx1, by1 = keep["bars"][0]
+    sheet.rect("met1", bx0, by0, NBIAS_X + 0.2, by1)
+    sheet.via1(NBIAS_X, (by0 + by1) / 2)
+    vss_line(sheet, y - 0.75)
+    return dict(tail_y=tail_y, en_y=en_y, nbias_y=(by0 + by1) / 2)
+
+
+def switch_row(sheet, y):
+    w, l = LEG_SWITCH["w"], LEG_SWITCH["l"]
+    strips, gates = [], []
+    for bit, count in enumerate(LEG_SWITCHES):
+        for k in range(count):
+            if not strips:
+                strips.append(f"leg{bit}")
+            gates.append(bit)
+            strips.append("rail" if strips[-1] != "rail" else f"leg{bit}")
+    nf = len(gates)
+    width = nf * (l + SD) + SD
+    runs = []
+    for k, bit in enumerate(gates):
+        if runs and runs[-1][2] == bit:
+            runs[-1][1] = k
+        else:
+            runs.append([k, k, bit])
+    # neighbouring runs alternate sides, since two widened bars on adjacent gates would be too close
+    sides = ["top" if i % 2 == 0 else "bottom" for i in range(len(runs))]
+    device = sheet.mos(-width / 2, y, w, l, nf, "n", bars=[(a, b, side) for (a, b, _), side in zip(runs, sides)])
+    order = ["rail", "leg0", "leg1", "leg2", "leg3"]
+    track = {net: y + 0.35 + 0.6 * i for i, net in enumerate(order)}
+    for sx, net in zip(device["strips"], strips):
+        sheet.via1(sx, track[net])
+    for net in order:
+        right = max(sx for sx, n in zip(device["strips"], strips) if n == net)
+        sheet.rect("met2", RISER[net] - 0.25, track[net] - 0.15, right + 0.2, track[net] + 0.15)
+        riser(sheet, net, track[net])
+    for (a, b, bit), box in zip(runs, device["bars"]):
+        sheet.label("met1", f"amp{bit}", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    vss_line(sheet, y - 1.5)
+    return device["bars"][0][3]
+
+
+def mirror_plan():
+    """Fingers paired on shared drains and spread over the rows; diode pairs in the middle row."""
+    groups = [("rail", ALWAYS_ON)] + [(f"leg{bit}", n) for bit, n in enumerate(LEG_FINGERS)]
+    rows = [[] for _ in range(MIRROR_ROWS)]
+    middle = MIRROR_ROWS // 2
+    rows[middle] += [("ref", "dgate")] * (DIODE_FINGERS // 2)
+    singles = []
+    turn = 0
+    for net, count in groups:
+        for _ in range(count // 2):
+            rows[turn % MIRROR_ROWS].append((net, "nbias"))
+            turn += 1
+        if count % 2:
+            singles.append(net)
+    assert len(singles) <= 2, "at most two groups may have an odd finger count"
+    plans = []
+    for index, tokens in enumerate(rows):
+        counts = {}
+        for net, gate in tokens:
+            counts[net] = counts.get(net, 0) + 1
+        seen, placed = {}, []
+        for net, gate in tokens:
+            i = seen.get(net, 0)
+            seen[net] = i + 1
+            position = (i + 0.5) / counts[net]
+            placed.append((0.5 if net == "ref" else position, net, gate))
+        placed.sort(key=lambda item: (item[0], item[1]))
+        ends = singles if index == 0 else []
+        plans.append(([(net, gate) for _, net, gate in placed], ends))
+    return plans
+
+
+def mirror_row(sheet, y, tokens, ends):
+    """Shared-source fingers with a shorted dummy at each end."""
+    left = ends[0] if len(ends) > 0 else None
+    right = ends[1] if len(ends) > 1 else None
+    strips, gates = [], []
+    if left:
+        strips += [left, left, "vss"]
+        gates += [("dummy", left), (left, "nbias")]
+    else:
+        strips += ["vss", "vss"]
+        gates += [("dummy", "vss")]
+    for net, gate in tokens:
+        strips += [net, "vss"]
+        gates += [(net, gate), (net, gate)]
+    if right:
+        strips += [right, right]
+        gates += [(right, "nbias"), ("dummy", right)]
+    else:
+        strips += ["vss"]
+        gates += [("dummy", "vss")]
+    nf = len(gates)
+    w, l = MIRROR["w"], MIRROR["l"]
+    runs = []
+    for k, (kind, gate) in enumerate(gates):
+        key = "dummy" if kind == "dummy" else gate
+        if runs and runs[-1][2] == key and key != "dummy":
+            runs[-1][1] = k
+        else:
+            runs.append([k, k, key])
+    x0 = RISER["rail"] + 0.5
+    device = sheet.mos(x0, y, w, l, nf, "n", bars=[(a, b, "top") for a, b, _ in runs])
+    assert device["x1"] < NBIAS_X - 0.6, "mirror row too long"
+
+    order = [net for net in ["rail", "leg0", "leg1", "leg2", "leg3", "ref"] if net in strips]
+    track = {net: y + 0.25 + 0.5 * i for i, net in enumerate(order)}
+    for sx, net in zip(device["strips"], strips):
+        if net == "vss":
+            sheet.rect("met1", sx - 0.13, y - 0.75, sx + 0.13, y)
+        else:
+            sheet.via1(sx, track[net])
+    for net in order:
+        right_end = max(sx for sx, n in zip(device["strips"], strips) if n == net)
+        sheet.rect("met2", RISER[net] - 0.25, track[net] - 0.15, right_end + 0.2, track[net] + 0.15)
+        riser(sheet, net, track[net])
+
+    nbias_y = y + w + 1.1
+    sheet.rect("met2", x0, nbias_y - 0.15, NBIAS_X + 0.16, nbias_y + 0.15)
+    diode_x = None
+    for (a, b, key), box in zip(runs, device["bars"]):
+        cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        if key == "nbias":
+            sheet.via1(cx, cy)
+            sheet.rect("met2", cx - 0.16, cy, cx + 0.16, nbias_y)
+        elif key == "dgate":
+            sheet.via1(cx, cy)
+            sheet.via2(cx, cy)
+            sheet.via3(cx, cy)
+            diode_x = cx
+        else:
+            # dummy: tie the gate to the outer strip beside it
+            k = a
+            outer = device["strips"][0] if k == 0 else device["strips"][-1]
+            sheet.rect("met1", outer - 0.13, y + w - 0.1, outer + 0.13, box[3])
+            sheet.rect("met1", min(outer - 0.13, box[0]), box[1], max(outer + 0.13, box[2]), box[3])
+    vss_line(sheet, y - 0.75, taps=(-19.0, 19.0))
+    for sx, net in list(zip(device["strips"], strips))[2::8]:
+        if net == "vss":
+            sheet.tap(sx - 0.4, y - 0.85, sx + 0.4, y - 0.35, "p")
+    return dict(top=nbias_y + 0.15, diode_x=diode_x, ref_y=track.get("ref"))
+
+
+# SLEEP AND WAKE
+# Each device: (name, kind, size, strip nets, gate net)
+GATES = [
+    ("XB", "n", BLOCK, ("iref", "dgate"), "en"),
+    ("XI1", "n", ISOLATION, ("dgate", "mid"), "late"),
+    ("XI2", "n", ISOLATION, ("mid", "nbias"), "late"),
+    ("XNN1", "n", GATE, ("lateb", "stack"), "en"),
+    ("XNN2", "n", GATE, ("stack", "vss"), "slow"),
+    ("XLN", "n", GATE, ("late", "vss"), "lateb"),
+    ("XPM", "p", MIDDLE_PULL_UP, ("mid", "vdd"), "late"),
+    ("XNP1", "p", GATE, ("lateb", "vdd"), "en"),
+    ("XNP2", "p", GATE, ("lateb", "vdd"), "slow"),
+    ("XLP", "p", GATE, ("late", "vdd"), "lateb"),
+]
+CHANNEL = ["en", "dgate", "nbias", "mid", "late", "lateb", "stack", "slow"]
+N_START, P_START, DEVICE_PITCH = -19.5, 9.6, 2.2
+
+
+def sleep_logic(sheet, top, diode_x):
+    """One row of single-finger devices over a met3 channel, then the poly resistors and the delay capacitor."""
+    track = {net: top - 3.6 - 0.9 * i for i, net in enumerate(CHANNEL)}
+    reach = {net: [] for net in CHANNEL}
+    vss_y, vdd_y = top + 0.45, top + 1.25
+
+    def drop(net, x, y):
+        sheet.via1(x, y)
+        sheet.rect("met2", x - 0.16, track[net], x + 0.16, y)
+        sheet.via2(x, track[net])
+        reach[net].append(x)
+
+    n_x, p_x = N_START, P_START
+    for name, kind, size, nets, gate in GATES:
+        if kind == "n":
+            x0, n_x = n_x, n_x + DEVICE_PITCH
+        else:
+            x0, p_x = p_x, p_x + DEVICE_PITCH
+        y0 = top - size["w"]
+        device = sheet.mos(x0, y0, size["w"], size["l"], 1, kind, bars=[(0, 0, "bottom")])
+        for sx, net in zip(device["strips"], nets):
+            if net == "vss":
+                sheet.rect("met1", sx - 0.13, y0, sx + 0.13, vss_y + 0.3)
+            elif net == "vdd":
+                sheet.via1(sx, y0 + size["w"] / 2)
+                sheet.rect("met2", sx - 0.16, y0 + size["w"] / 2, sx + 0.16, vdd_y + 0.3)
+            elif net == "iref":
+                sheet.label("met1", "iref", sx, y0 + size["w"] / 2)
+            else:
+                drop(net, sx, y0 + size["w"] / 2)
+        bx0, by0, bx1, by1 = device["bars"][0]
+        gx = x0 + 2 * SD + size["l"] + 0.42
+        sheet.rect("met1", bx0, by0, gx + 0.16, by1)
+        drop(gate, gx, (by0 + by1) / 2)
+
+    # wells, taps and supplies
+    sheet.tap(P_START - 1.0, top - 0.42, P_START - 0.5, top, "n")
+    sheet.via1(P_START - 0.75, top - 0.21)
+    sheet.rect("met2", P_START - 0.91, top - 0.21, P_START - 0.59, vdd_y + 0.3)
+    sheet.rect("nwell", P_START - 1.25, top - 1.0, p_x - DEVICE_PITCH + 1.7, top + 0.3)
+    sheet.rect("met2", -VDD_RAIL[1], vdd_y, p_x - DEVICE_PITCH + 1.3, vdd_y + 0.3)
+    vss_line(sheet, vss_y, taps=(-20.1 + 0.6, N_START + 6 * DEVICE_PITCH - 0.2))
+
+    # resistors: level shift, then the two halves of the delay resistor in series
+    shift_y = track["slow"] - 2.2
+    left, right = sheet.resistor(RISER["ref"] - 1.08, shift_y, SHIFT_RES)
+    sheet.via1(*left)
+    sheet.via2(*left)
+    sheet.via3(*left)
+    drop_up = [("dgate", right)]
+    segment = snap(DELAY_RES / DELAY_SEGMENTS)
+    lengths = [segment] * (DELAY_SEGMENTS - 1) + [snap(DELAY_RES - segment * (DELAY_SEGMENTS - 1))]
+    ends = []
+    for k, length in enumerate(lengths):
+        y = shift_y - 2.4 * (k + 1)
+        ends.append(sheet.resistor(RISER["ref"] - 1.08, y, length))
+    for k in range(DELAY_SEGMENTS - 1):
+        side = 0 if k % 2 == 0 else 1
+        (x_a, y_a), (x_b, y_b) = ends[k][side], ends[k + 1][side]
+        sheet.rect("met1", x_a - 0.15, y_b, x_a + 0.15, y_a)
+    first = ends[0][1]
+    last = ends[-1][0 if DELAY_SEGMENTS % 2 == 1 else 1]
+    drop_up.append(("en", first))
+    jog = (last[0] + 1.8, last[1])
+    sheet.rect("met1", last[0], last[1] - 0.145, jog[0] + 0.16, last[1] + 0.145)
+    drop_up.append(("slow", jog))
+    for net, (x, y) in drop_up:
+        sheet.via1(x, y)
+        sheet.rect("met2", x - 0.16, y, x + 0.16, track[net])
+        sheet.via2(x, track[net])
+        reach[net].append(x)
+
+    # delay capacitor, gate on slow
+    cap_top = track["slow"] - 1.5
+    cap_x = first[0] + 3.5
+    cap = sheet.mos(cap_x, cap_top - DELAY_CAP["w"], DELAY_CAP["w"], DELAY_CAP["l"], 1, "n")
+    bx0, by0, bx1, by1 = cap["bars"][0]
+    cx = (bx0 + bx1) / 2
+    sheet.via1(cx, (by0 + by1) / 2)
+    sheet.rect("met2", cx - 0.16, (by0 + by1) / 2, cx + 0.16, track["slow"])
+    sheet.via2(cx, track["slow"])
+    reach["slow"].append(cx)
+    bottom = min(cap["y0"], shift_y - 2.4 * DELAY_SEGMENTS - 1.0) - 0.9
+    for sx in cap["strips"]:
+        sheet.rect("met1", sx - 0.13, bottom, sx + 0.13, cap["y0"])
+    vss_line(sheet, bottom)
+
+    # channel
+    reach["en"].append(EN_X)
+    reach["dgate"].append(diode_x)
+    reach["nbias"].append(NBIAS_X)
+    sheet.via3(EN_X, track["en"])
+    sheet.via3(diode_x, track["dgate"])
+    sheet.via2(NBIAS_X, track["nbias"])
+    for net, xs in reach.items():
+        sheet.rect("met3", min(xs) - 0.25, track[net] - 0.25, max(xs) + 0.25, track[net] + 0.25)
+    return dict(bottom=bottom, en_y=track["en"], dgate_y=track["dgate"], ref_y=shift_y, nbias_y=track["nbias"])
+
+
+# NBIAS HOLD CAPACITORS
+def hold_caps(sheet, top):
+    w, l = HOLD_CAP["w"], HOLD_CAP["l"]
+    total = HOLD_CAP["fingers"] * HOLD_CAP["count"]
+    rows = math.ceil(total / HOLD_CAP_ROW)
+    y = top
+    for r in range(rows):
+        nf = min(HOLD_CAP_ROW, total - r * HOLD_CAP_ROW)
+        width = nf * (l + SD) + SD
+        y = y - w - 0.67 - 1.25
+        device = sheet.mos(-width / 2 - 0.5, y, w, l, nf, "n")
+        for sx in device["strips"]:
+            sheet.rect("met1", sx - 0.13, y - 0.75, sx + 0.13, y)
+        bx0, by0, bx1, by1 = device["bars"][0]
+        sheet.rect("met1", bx0, by0, NBIAS_X + 0.2, by1)
+        sheet.via1(NBIAS_X, (by0 + by1) / 2)
+        vss_line(sheet, y - 0.75, taps=(-19.0, 19.0))
+        for sx in device["strips"][3::5]:
+            sheet.tap(sx - 0.4, y - 0.85, sx + 0.4, y - 0.35, "p")
+    return y - 0.85
+
+
+# CORE
+def build():
+    library = gdstk.Library()
+    cell = library.new_cell("vco_core")
+    sheet = Sheet(cell)
+    risers = {net: [] for net in list(RISER) + ["en", "dgate"]}
+
+    # top down: PMOS pair, varactor, bank, pads, NMOS pair, tail
+    top_edge = 0.0
+    pmos = pmos_pair(sheet, top_edge - 1.0 - (2 * PAIR_P["w"] + 1.7 + 0.67))
+    varactor_y = pmos["lower"] - 7.8
+    varactor(sheet, varactor_y)
+    unit_y = [varactor_y - 5.85 - (len(BIT_ORDER) - 1 - i) * UNIT_PITCH for i in range(len(BIT_ORDER))]
+    for y, bit in zip(unit_y, BIT_ORDER):
+        bank_unit(sheet, y, bit)
+    pad_y = unit_y[0] + 0.61 - 1.22 - (1.18 + PAD_L)
+    pads(sheet, pad_y)
+    nmos = quad(sheet, pad_y - 1.3 - 1.335 - 2 * PAIR_N["w"] - 1.7, PAIR_N, "n", TAIL_X + 0.16)
+
+    # band lines rise from the lowest unit to the top edge
+    for x in BAND_X:
+        sheet.rect("met3", x - 0.25, unit_y[0] + 2.5, x + 0.25, top_edge)
+    for bit, x in enumerate(BAND_X):
+        sheet.label("met3", f"band{bit}", x, top_edge - 0.3)
+
+    # tail
+    enable_y = nmos["lower"] - 8.1
+    enable = enable_row(sheet, enable_y)
+    risers["rail"].append(enable_y + ENABLE["w"] - 1.0)
+    risers["en"].append(enable["en_y"])
+    for x, cy in nmos["buses"]:
+        x -= 0.16 if x > 0 else -0.16
+        sheet.via1(x, cy)
+        sheet.via2(x, cy)
+    for sign in (-1, 1):
+        x = sign * TAIL_X
+        sheet.via2(x, enable["tail_y"])
+        sheet.rect("met3", x - 0.25, enable["tail_y"], x + 0.25, max(cy for bx, cy in nmos["buses"] if bx * sign > 0))
+
+    switch_y = enable_y - 5.12 - 0.75
+    switch_row(sheet, switch_y)
+    for i, net in enumerate(["rail", "leg0", "leg1", "leg2", "leg3"]):
+        risers[net].append(switch_y + 0.35 + 0.6 * i)
+
+    diode_x = None
+    mirror_y = switch_y - MIRROR["w"] - 3.25
+    for tokens, ends in mirror_plan():
+        row = mirror_row(sheet, mirror_y, tokens, ends)
+        for i, net in enumerate(n for n in RISER if n in {t[0] for t in tokens} | set(ends)):
+            risers[net].append(mirror_y + 0.25 + 0.5 * i)
+        if row["diode_x"] is not None:
+            diode_x = row["diode_x"]
+            risers["dgate"].append(mirror_y + MIRROR["w"] + 0.485)
+        last_mirror = mirror_y
+        mirror_y -= MIRROR["w"] + 2.5
+
+    logic = sleep_logic(sheet, last_mirror - 2.8, diode_x)
+    risers["en"].append(logic["en_y"])
+    risers["dgate"].append(logic["dgate_y"])
+    risers["ref"].append(logic["ref_y"])
+    bottom = hold_caps(sheet, logic["bottom"] - 0.4)
+    bottom_edge = bottom - 0.6
+
+    # met4 risers and the nbias spine
+    for net, ys in risers.items():
+        x = {"en": EN_X, "dgate": diode_x}.get(net, RISER.get(net))
+        sheet.rect("met4", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
+    sheet.rect("met2", NBIAS_X - 0.16, bottom + 1.0, NBIAS_X + 0.16, enable["nbias_y"])
+    sheet.label("met2", "nbias", NBIAS_X, enable["nbias_y"])
+
+    # tank bars to the top edge, where the coil connects
+    for sign, name in ((-1, "tankp"), (1, "tankn")):
+        x = sign * TANK_X
+        sheet.rect("met4", x - TANK_BAR / 2, nmos["lower"] + 2.25, x + TANK_BAR / 2, top_edge)
+        sheet.label("met4", name, x, top_edge - 0.5)
+
+    # supply rails
+    for sign in (-1, 1):
+        sheet.rect("met2", sign * VSS_RAIL[0], bottom_edge, sign * VSS_RAIL[1], top_edge)
+        sheet.rect("met2", sign * VDD_RAIL[0], bottom_edge, sign * VDD_RAIL[1], top_edge)
+    sheet.label("met2", "vss", -(VSS_RAIL[0] + VSS_RAIL[1]) / 2, top_edge - 0.5)
+    sheet.label("met2", "vdd", -(VDD_RAIL[0] + VDD_RAIL[1]) / 2, top_edge - 0.5)
+    sheet.rect("boundary", -EDGE, bottom_edge, EDGE, top_edge)
+    blocks = [("PMOS pair", top_edge, varactor_y + 6), ("varactor", varactor_y + 6, unit_y[-1] + UNIT_PITCH),
+              ("bank", unit_y[-1] + UNIT_PITCH, pad_y + PAD_L + 1.2), ("pads", pad_y + PAD_L + 1.2, nmos["top"] + 1),
+              ("NMOS pair", nmos["top"] + 1, enable_y + ENABLE["w"] + 1), ("tail", enable_y + ENABLE["w"] + 1, last_mirror - 1),
+              ("sleep and wake", last_mirror - 1, logic["bottom"]), ("nbias hold", logic["bottom"], bottom_edge)]
+    return library, cell, blocks
+
+
+def plot(cell, path, blocks):
+    """Landscape view, top edge (coil side) on the left."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Polygon
+
+    colours = {(64, 20): "#c8e6c9", (65, 20): "#43a047", (65, 44): "#9ccc65", (66, 20): "#e53935",
+               (68, 20): "#42a5f5", (69, 20): "#ab47bc", (70, 20): "#26c6da", (89, 44): "#ffb300",
+               (71, 20): "#3949ab"}
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(10, 2.3), dpi=100)
+    for key, colour in colours.items():
+        for polygon in cell.get_polygons(layer=key[0], datatype=key[1]):
+            points = [(-py, px) for px, py in polygon.points]
+            axes.add_patch(Polygon(points, closed=True, facecolor=colour, edgecolor="none", alpha=0.5))
+    for index, (name, top, bottom) in enumerate(blocks):
+        axes.annotate(name, ((-top - bottom) / 2, x1 + 1 + 7 * (index % 2)), ha="center", va="bottom",
+                      fontsize=7, annotation_clip=False)
+    axes.set_xlim(-y1, -y0)
+    axes.set_ylim(x0, x1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("distance from the coil edge (um)", fontsize=7)
+    axes.set_yticks([x0, 0, x1])
+    axes.tick_params(labelsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    root = Path(__file__).resolve().parent.parent
+    library, cell, blocks = build()
+    out = root / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out / "vco_core.gds")
+    if "--plot" in sys.argv:
+        plot(cell, root / "doc" / "vco_core_layout.png", blocks)
