@@ -5,10 +5,7 @@ xbuffer tankp tankn outp outn nbias en vdd vss vco_buffer
 xdetector tankp tankn tankcm det detref nbias en vdd vss vco_detector
 
 * WIRE LOAD ESTIMATES
-* Tank nets inside the core until the core is drawn and extracted.
-cwire_tankp tankp vss 40f
-cwire_tankn tankn vss 40f
-cwire_nbias nbias vss 20f
+* Outside the core only; the extracted core carries its own wiring.
 cwire_outp outp vss 5f
 cwire_outn outn vss 5f
 cwire_det det vss 2f

@@ -211,3 +211,32 @@ def test_amp_trim_with_an_amplitude_that_is_not_proportional():
     result = trim.trim(OffsetVco())
     assert result.amp_code == 2
     assert result.amp_mv == pytest.approx(300, abs=2)
+
+
+class BandDependentVco(SyntheticVco):
+    """Amplitude with an offset and 6% more a band code down, trimmed near code 3."""
+
+    def __init__(self):
+        super().__init__(inductance=1 / ((2 * math.pi * trim.TARGET_HZ) ** 2 * tank_capacitance(3.2) / 2))
+        self.band = 8
+
+    def oscillate(self, band, amp, settle=False):
+        self.band = band
+        return super().oscillate(band, amp, settle)
+
+    def start(self, band, amp):
+        self.band = band
+        return super().start(band, amp)
+
+    def amplitude(self, amp):
+        return (0.20 + 0.02 * amp) * (1 + 0.06 * (8 - self.band))
+
+
+def test_a_large_amp_move_is_read_again_at_the_kept_band():
+    vco = BandDependentVco()
+    result = trim.trim(vco)
+    assert result.band_code == 3
+    # the proportional law alone would stop at code 1 (286 mV); the second reading finds code 2
+    assert ("oscillate", 3, 1) in vco.calls
+    assert result.amp_code == 2
+    assert result.amp_mv == pytest.approx(312, abs=1)

@@ -74,15 +74,15 @@ def amp_code_for(amplitude, code, other=None):
     """The amp code that moves the amplitude to the target.
 
     With one reading the amplitude is taken as proportional to the tail current.
-    A second (amplitude, code) pair at least three codes away gives a line through
+    A second (amplitude, code) pair at least two codes away gives a line through
     both, since the pair leaves the current-limited regime at high current. Two
-    readings closer than that, or a slope far from the proportional one, are not
-    trusted: their difference is mostly detector and band-to-band error.
+    readings one code apart, or a slope far from the proportional one, are not
+    trusted, because their difference is mostly detector error.
     """
     if not (math.isfinite(amplitude) and amplitude > 0):
         raise MeasurementError(f"amplitude {amplitude!r} can't set the current")
     wanted = (UNITS_AT_CODE_0 + code) * TARGET_AMPLITUDE / amplitude - UNITS_AT_CODE_0
-    if other is not None and abs(other[1] - code) >= 3:
+    if other is not None and abs(other[1] - code) >= 2:
         slope = (other[0] - amplitude) / (other[1] - code)
         proportional = amplitude / (UNITS_AT_CODE_0 + code)
         if 0.3 * proportional <= slope <= 3 * proportional:
@@ -173,8 +173,13 @@ def trim(circuit):
     band = nearest({code: frequency_at(4, code, amp) for code in neighbours(predicted)})
 
     # 5: amp code at the kept band, then the band again if the amp code moved
+    # A move of two codes or more is read again, and the two readings at this band,
+    # whose detector offset cancels, give a line for the final code.
     amplitude, read_amp = detector_at(5, band, amp)
-    final_amp = amp_code_for(amplitude, read_amp, (first, first_amp))
+    final_amp = amp_code_for(amplitude, read_amp)
+    if abs(final_amp - read_amp) >= 2:
+        second, second_amp = detector_at(5, band, final_amp)
+        final_amp = amp_code_for(second, second_amp, (amplitude, read_amp))
     if final_amp != amp:
         amp = final_amp
         band = nearest({code: frequency_at(5, code, amp) for code in neighbours(band)})
