@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = benches/blocks.toml
 
-.PHONY: all typical test pytest signoff layout gmid block review crossings clean
+.PHONY: all typical test pytest signoff layout layout-png gmid block review crossings clean
 
 all: typical
 
@@ -27,6 +27,10 @@ signoff: layout
 layout:
 	$(PYTHON) layout/vco_core.py
 
+# The layout plot in doc/, drawn from the same geometry.
+layout-png:
+	$(PYTHON) layout/vco_core.py --plot
+
 # GM/ID TABLES
 gmid:
 	$(PYTHON) benches/gmid/tables.py
@@ -36,19 +40,24 @@ block:
 	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
 
 # The runs recorded in doc/design_review.rst, each at the corner its row names.
+# wake and nbias_hold probe the mirror fingers by name, so they run on the schematic.
 review:
-	signoff sim $(BLOCKS) tail_turnon --corner ss_cold
-	signoff sim $(BLOCKS) tail_turnon --corner ff_hot
-	for corner in tt ss_hot ff_hot; do signoff sim $(BLOCKS) startup_cm --corner $$corner; done
+	signoff sim $(BLOCKS) tail_turnon --corner ss_cold,ff_hot
+	signoff sim $(BLOCKS) startup_cm --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
 	cp build/plots/startup_ss_hot.png doc/
+	signoff sim $(BLOCKS) wake --schematic --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
+	signoff sim $(BLOCKS) nbias_hold --schematic --corner tt,ff_hot
 	signoff sim $(BLOCKS) buffer_gain --corner ss_cold
 	signoff sim $(BLOCKS) pair_stack --corner ss_cold
+	signoff sim $(BLOCKS) core_balance --corner ss_cold --schematic
+	signoff sim $(BLOCKS) core_balance --corner ss_cold
+	signoff sim signoff/vco.toml trim --corner ss_cold --schematic
 	signoff sim $(BLOCKS) tail_ratio --corner ss_cold
-	for corner in tt ss_cold ss_hot ff_hot; do signoff sim $(BLOCKS) varactor_cv --corner $$corner; done
-	for corner in tt ss_cold ss_hot ff_hot; do signoff sim $(BLOCKS) detector_transfer --corner $$corner; done
+	signoff sim $(BLOCKS) varactor_cv --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
+	signoff sim $(BLOCKS) detector_transfer --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
 	signoff sim $(BLOCKS) bank_loss --corner ff_hot
-	signoff sim $(BLOCKS) bank_steps --corner ss_cold
-	signoff sim $(BLOCKS) bank_steps --corner ff_hot
+	signoff sim $(BLOCKS) bank_steps --corner ss_cold,ff_hot
+	signoff sim $(BLOCKS) band_sweep --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
 	signoff sim $(BLOCKS) kick_step --corner tt
 
 # Each block's shortest bench and the trim at every crossing of the specification's

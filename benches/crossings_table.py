@@ -15,6 +15,16 @@ FIGURES = {
 }
 LINE = re.compile(r"^([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 FAILED = re.compile(r"trim failed: (.*)$")
+# The trim's figures against the specification's limits, and the codes against the plan's
+# ranges: a spare band code at each end, the amp code within 2 to 13.
+BOUNDS = {
+    "freq_err_mhz": (-15.0, 15.0, "trimmed error within 15 MHz"),
+    "startup_ns": (None, 40.0, "start-up at most 40 ns"),
+    "amp_mv": (200.0, 400.0, "tank amplitude 200 to 400 mV"),
+    "buf_mv": (100.0, None, "buffer swing at least 100 mV"),
+    "band_code": (1, 14, "band code 1 to 14"),
+    "amp_code": (2, 13, "amp code 2 to 13"),
+}
 
 
 def figures(log):
@@ -27,6 +37,35 @@ def figures(log):
         if failed:
             failure = failed.group(1)
     return found, failure
+
+
+def misses(found):
+    out = []
+    for name, (low, high, text) in BOUNDS.items():
+        try:
+            value = float(found[name])
+        except (KeyError, ValueError):
+            out.append(f"{name} not printed")
+            continue
+        if (low is not None and value < low) or (high is not None and value > high):
+            out.append(f"{name} = {found[name]} ({text})")
+    return out
+
+
+def trim_misses(corners, folder):
+    rows = []
+    for corner in corners:
+        run = folder / "spec" / "trim" / corner
+        log = next((p for p in (run / "command.log", run / "run.log") if p.exists()), None)
+        if log is None:
+            rows.append(f"- {corner}: no log")
+            continue
+        found, failure = figures(log)
+        if failure:
+            rows.append(f"- {corner}: trim failed: {failure}")
+            continue
+        rows += [f"- {corner}: {text}" for text in misses(found)]
+    return rows
 
 
 def table(bench, corners, folder):
@@ -58,8 +97,17 @@ def main():
            "``signoff sim benches/blocks.toml`` with each block's shortest bench and the trim at every",
            "crossing of ``benches/crossings.toml``. A corner is named x_PROCESS_TEMPERATURE_SUPPLY_PASSIVES,",
            "where cold is -40 C, hot is 85 C and the passives are the kit's MIM and poly corners.",
+           "The trim runs the whole circuit on the extracted core (vco_core drawn and extracted with its",
+           "wiring capacitance, buffer and detector from their schematics); the block benches load their",
+           "block alone from its schematic.",
            "A figure that a run did not print is written as missing, and a trim that stopped names its step.",
            ""]
+    found = trim_misses(corners, folder)
+    out += ["Trim outside its limits", "-----------------------", "",
+            "The trim's figures checked here against the specification's limits and the plan's code",
+            "ranges (a spare band code at each end, the amp code within 2 to 13).", ""]
+    out += (found or ["None: every crossing's trim is inside them."]) + [""]
+    out += ["Figures", "-------", ""]
     for bench in FIGURES:
         out += table(bench, corners, folder) + [""]
     print("\n".join(out))

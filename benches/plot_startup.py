@@ -15,6 +15,9 @@ ENABLE_50 = 2.05e-9
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    # the cells file of the run says whether the core was the extracted one
+    cells = (folder / "cells.spice").read_text()
+    netlist = "extracted core" if "* vco_core, extracted" in cells else "schematic"
     data = numpy.loadtxt(folder / "startup.txt")
     time, common, tank, bias, reading = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
     startup = measure.startup_time(time, tank, ENABLE_50)
@@ -52,7 +55,7 @@ def main():
     bottom.set_ylabel("envelope (mV, peak diff.)")
     bottom.set_xlabel("time (ns)")
     bottom.legend(fontsize=8)
-    top.set_title(f"Start-up from the disabled state, schematic, {corner}", fontsize=9)
+    top.set_title(f"Start-up from the disabled state, {netlist}, {corner}", fontsize=9)
     figure.tight_layout()
     plots = Path.cwd() / "build" / "plots"
     plots.mkdir(parents=True, exist_ok=True)

@@ -19,26 +19,27 @@ X3G tankp tankn band3 vdd vss vco_bank_unit
 X3H tankp tankn band3 vdd vss vco_bank_unit
 
 * FIXED PAD
-* The pad puts 2.45 GHz near code 5 at tt, not code 8. Cold corners at 1.7 V with
-* MIM low sit about 8.6 codes higher and hot ones with MIM high 3.8 codes lower,
-* so this keeps a spare code at each end. After extraction shrink both sides
-* together by the added tank wiring, at about 1 MHz per fF a side.
-XPADP tankp vss sky130_fd_pr__cap_mim_m3_1 W=16.1 L=16.1 $ 530 fF, code 5.1 at tt
-XPADN tankn vss sky130_fd_pr__cap_mim_m3_1 W=16.1 L=16.1 $ 530 fF, code 5.1 at tt
+* Sized on the extracted core, whose tank wiring it absorbs. The pad puts
+* 2.45 GHz near code 6 at tt, not code 8, because the spread is lopsided: about
+* code 1.4 at 85 C, 1.9 V and MIM high and code 13.9 at sf_cold with MIM low,
+* leaving a spare code at each end. About 1 MHz per fF a side.
+XPADP tankp vss sky130_fd_pr__cap_mim_m3_1 W=13.55 L=13.55 $ 376 fF
+XPADN tankn vss sky130_fd_pr__cap_mim_m3_1 W=13.55 L=13.55 $ 376 fF
 .ends vco_bank
 
 .subckt vco_bank_unit tankp tankn bit vdd vss
 
 * SERIES CAPACITORS
-* The off plate leaves 6.5 fF of each 23.8 fF on the tank, so the LSB is 17.3 fF at
-* tt. Larger steps pass 21 MHz at the trim point with MIM high, smaller ones lose
-* the spare codes at the MIM low corners.
-XCP tankp platep sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 $ 23.8 fF, 17 MHz steps at tt
-XCN tankn platen sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 $ 23.8 fF, 17 MHz steps at tt
+* The off plate leaves about 7 fF of each 28.5 fF on the tank, so the LSB is
+* about 21 fF. Steps of 15 to 21 MHz at tt keep the corner spread inside codes
+* 1 to 14; larger ones pass 24 MHz at the trim point with MIM high.
+XCP tankp platep sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6 $ 28.5 fF, 20 MHz steps at tt
+XCN tankn platen sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6 $ 28.5 fF, 20 MHz steps at tt
 
 * SWITCH
-* Width scales with the unit to hold the MSB Q at ss_hot, where Ron is highest.
-XSW platep bit platen vss sky130_fd_pr__nfet_01v8 W=8.5 L=0.15 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ MSB Q 41 at ss_hot
+* Ron is highest at ss_hot, where the MSB Q is still 35 against the coil Q of 8;
+* a wider switch would add plate capacitance and shrink the step.
+XSW platep bit platen vss sky130_fd_pr__nfet_01v8 W=8.5 L=0.15 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ MSB Q 35 at ss_hot
 
 * PLATE BIAS
 * The pull-up is kept short because its inverted gate loads the off plate.

@@ -3,7 +3,7 @@
 import sys
 
 # sizes, overridable as name=value on the command line
-p = dict(wf=6, wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, rls=10, rdl=65, cdw=10, cdl=5, cbias=15)
+p = dict(wf=6, wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, rls=10, rdl=65, cdw=10, cdl=5, cbias=4)
 for argument in sys.argv[1:]:
     key, value = argument.split('=')
     p[key] = float(value)
@@ -80,7 +80,9 @@ o.append('* NBIAS DECOUPLING')
 o.append('* About 12 pF holds the enable kick on nbias to a few mV. Without it the tail and sink fingers,')
 o.append('* whose drains step up at enable, lift nbias by 50 mV and the tail current doubles for several ns.')
 o.append('* Keep L short, because a long channel cannot deliver its charge within the en edge.')
+o.append('* Fingers 15 um wide draw it as 60 devices, not 180: each drawn finger is a device of its')
+o.append('* own in the extracted core, and each costs simulation time.')
 for i in range(int(p['cbias'])):
-    o.append(dev(f'XC{i+1:02d}', 'vss', 'nbias', 'vss', 5, 2, 12, '0.8 pF at 6.8 fF/um2' if i == 0 else None))
+    o.append(dev(f'XC{i+1:02d}', 'vss', 'nbias', 'vss', 15, 2, 15, '3.1 pF at 6.8 fF/um2' if i == 0 else None))
 o.append('.ends vco_tail')
 print('\n'.join(o))

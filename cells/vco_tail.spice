@@ -143,19 +143,10 @@ XK tail nbias vss vss sky130_fd_pr__nfet_01v8 L=3.3 W=0.42 nf=1 ad=0.1218 as=0.1
 * About 12 pF holds the enable kick on nbias to a few mV. Without it the tail and sink fingers,
 * whose drains step up at enable, lift nbias by 50 mV and the tail current doubles for several ns.
 * Keep L short, because a long channel cannot deliver its charge within the en edge.
-XC01 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127 $ 0.8 pF at 6.8 fF/um2
-XC02 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC03 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC04 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC05 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC06 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC07 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC08 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC09 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC10 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC11 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC12 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC13 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC14 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XC15 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+* Fingers 15 um wide draw it as 60 devices, not 180: each drawn finger is a device of its
+* own in the extracted core, and each costs simulation time.
+XC01 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=225 nf=15 ad=65.25 as=65.25 pd=458.7 ps=458.7 $ 3.1 pF at 6.8 fF/um2
+XC02 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=225 nf=15 ad=65.25 as=65.25 pd=458.7 ps=458.7
+XC03 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=225 nf=15 ad=65.25 as=65.25 pd=458.7 ps=458.7
+XC04 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=225 nf=15 ad=65.25 as=65.25 pd=458.7 ps=458.7
 .ends vco_tail

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what was seen, the cause and the fix. Figures are from the schematic netlists. Figures of a superseded version come from scratch runs of that version, which are not kept. Figures of the present design name their bench.
+Each note gives what was seen, the cause and the fix. Figures of a superseded version come from the schematic netlists, in scratch runs of that version, which are not kept. Figures of the present design name their bench and say whether the core was the schematic or the extracted one.
 
 Buffer headroom at ss_cold
 --------------------------
@@ -25,7 +25,7 @@ Pull-ups of 0.42/8 coupled the off plate to the bit line through their channel, 
 
 Bank switch at ss_hot
 ---------------------
-A 6 um switch met an MSB Q of 40 at three corners but gave 32.7 at ss_hot, where the switch resistance is highest and the MIM largest. The switch is now 7.5 um (Q 41.3 at ss_hot).
+A 6 um switch met an MSB Q of 40 at three corners but gave 32.7 at ss_hot, where the switch resistance is highest and the MIM largest. The switch was widened to 7.5 um (Q 41.3 at ss_hot); it is 8.5 um in the present bank.
 
 Tank amplitude above the plan
 -----------------------------
@@ -41,13 +41,86 @@ Thirty mirror fingers a side drew 320 uA against a budget of 300 uA, because the
 
 Enable kick on nbias in the whole circuit
 -----------------------------------------
-The tail bench loaded nbias with stand-ins for the other sinks. In the whole circuit the drains of the tail, buffer and detector fingers step up at enable and lift nbias by 8.2 mV at tt and ss_hot and 10.5 mV at ff_hot (``startup_cm`` at mid codes). The 12 pF holds it, so it decays with a time constant near 40 ns, and the tail current runs up to 25% high meanwhile. The envelope overshoots its value at 70 to 80 ns by 1.35 dB at tt, 0.99 dB at ss_hot and 1.14 dB at ff_hot. Where it passes the 1 dB band, the start-up time is set by the decay of the overshoot back into the band (at tt 14.2 ns, against 12.6 ns for the entry from below). At 100 to 110 ns, where the trim reads the final amplitude, nbias is still 1.4 to 1.7 mV high. The fix belongs at the cause: keep the finger drains near their operating voltage while disabled, or drive nbias from a low impedance. Neither is built yet.
+The tail bench loaded nbias with stand-ins for the other sinks. In the whole circuit the drains of the tail, buffer and detector fingers step up at enable and lift nbias by 8.2 mV at tt and ss_hot and 10.5 mV at ff_hot (``startup_cm`` at mid codes, with the diode always on nbias). The 12 pF holds it, so it decays with a time constant near 40 ns, and the tail current ran up to 25% high meanwhile. The envelope overshot its value at 70 to 80 ns by 1.35 dB at tt, 0.99 dB at ss_hot and 1.14 dB at ff_hot.
+
+The held bias cancels it. The disable edge kicks nbias down by about as much, the isolated nbias keeps that through sleep, and the next enable returns it. Every start-up run now starts from that held value (design review rows W3 and W7).
 
 Budgets still missed
 --------------------
-- Tail droop from 0.4 V to 0.15 V on the tail node is 7.5 to 8.8% against 5%. A single L = 0.5 um finger alone droops 8%, so the finger size sets it.
-- Varactor Q is 17 at vtune 0.2 V against 30, in accumulation at every corner.
-- The common mode slews to within 20 mV of its final value in 2.5 ns at ss_hot against a 2 ns budget. Start-up still meets its row there.
-- The detector's offset has a sigma of 6.2 mV over ten samples at tt, about 17 mV of amplitude.
-- While disabled, the detector's hold nodes float up to about 1.4 V. After enable the 10 uA sinks pull them down slowly, and det minus detref comes within 3% of its value at the end of the 80 ns ``startup_cm`` run only after 74 ns at tt and 78 ns at ss_hot. The 20 ns settling budget holds only for a step in amplitude with the detector already enabled, which is how the trim reads it.
-- The buffer's enable switches drop 156 mV at tt and 139 mV at ss_cold against a budget of 20 mV (``buffer_gain``), because the AC-coupled outputs sit near 1 V and leave the switches 0.9 V of gate drive. The sinks keep 0.6 V of headroom, so the swing is not affected.
+Each budget of the plan that is still missed, with the row it protects and the run that shows that row still holds. Block figures are from ``make review``.
+
+- Tail droop from 0.4 V to 0.15 V on the tail node is 8.1% at ss_cold against 5% (``tail_ratio``, schematic). A single L = 0.5 um finger alone droops 8%, so the finger size sets it. It protects the tank amplitude, which the amp trim sets: 272 to 326 mV after trim at the five corners, extracted.
+- The bank's off state is 110 fF a side at ss_cold and 93 fF at ff_hot against a budget of 60 fF (``bank_steps``, schematic), since the 28.5 fF units leave about 7 fF each when off. It protects the bank's range and step, and ``band_sweep`` on the extracted core still places 2.45 GHz between codes 3.5 and 13.9 at the five corners with steps of 13.8 to 25.7 MHz (``band_sweep``, extracted, 376 fF pad).
+- Varactor Q is 16.6 to 17.7 at vtune 0.2 V against 30, in accumulation at every corner (``varactor_cv``, schematic). The tank amplitude and start-up rows hold.
+- The common mode slews to within 20 mV of its final value in 2.9 ns at tt, 3.1 ns at ss_cold, 4.0 ns at ss_hot, 2.4 ns at ff_hot and 2.0 ns at sf_cold against a 2 ns budget (``startup_cm``, extracted). Start-up at mid codes is still 32.0 ns at ss_cold and 33.3 ns at ss_hot, the slowest, and after trim at most 28.9 ns.
+- The detector's offset has a sigma of 6.2 mV over ten samples at tt, about 17 mV of amplitude (first circuit). The amplitude on the ten samples after trim is 250 to 307 mV, inside 200 to 400 mV.
+- While disabled, the detector's hold nodes float up to about 1.4 V. After enable the 10 uA sinks pull them down slowly, and det minus detref comes within 3% of its value at the end of the 80 ns ``startup_cm`` run only after 60 to 78 ns (extracted, five corners). The 20 ns settling budget holds for a step in amplitude with the detector already enabled (``detector_transfer``: 4.5 to 8.2 ns), which is how the trim reads it.
+- The buffer's enable switches drop 139 mV at ss_cold against a budget of 20 mV (``buffer_gain``, schematic), because the AC-coupled outputs sit near 0.9 V and leave the switches little gate drive. The sinks keep 0.75 V of headroom and the buffer gives 199 mV into 50 fF there; the buffer swing row holds at every corner.
+
+Overshoot at sf_cold is not the kick
+------------------------------------
+With the held bias, ``startup_cm`` on the extracted core overshoots its final envelope by 0.33 dB at tt, 0.40 dB at ss_cold, 0.13 dB at ss_hot and 0.15 dB at ff_hot, but 0.62 dB at sf_cold, where the tank grows fastest (start-up 13.9 ns) and swings 430 mV at mid codes. nbias there is back within 0.6 mV of its enabled value (1.4% of tail current) as soon as the enable kick has returned it. A scratch copy of the bench at sf_cold, with nbias tied to its enabled value by an ideal source and so with no kick at all, overshot by 0.72 dB at 17 ns. The overshoot is the envelope's own settling while the tank common mode rises from 0.78 V to its final 0.85 V as the swing grows, not the bias. It stays inside the 1 dB band, so it does not set the start-up time, and no fix was made. The case is kept open in design review row W7.
+
+No start at ss_cold once the kick was gone
+-----------------------------------------
+With the held bias the tail no longer runs 25% high after enable, and the first sleep-and-wake circuit did not oscillate at ss_cold. With the amp code re-centred to 19 units at code 8 and the 30 um NMOS pair, ``osc`` at ss_cold gave 5 uV of tank swing at 52 to 62 ns, and the trim stopped at step 1 with a dead tank. At the balanced point the stack leaves the tail in triode, and ``pair_stack`` at ss_cold gave (gmn + gmp)/2 of 1.60 mS at 154 uA, about the tank loss. The old circuit had started there only because of the kick.
+
+Widening the NMOS pair lowers VGS(n) and raises the current the stack allows, and wider tail fingers lower their Vdsat. Scratch variants of ``pair_stack`` at ss_cold gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS pair (um)
+     - nbias fingers (um / um)
+     - (gmn + gmp)/2 (mS)
+     - tail current (uA)
+   * - 30
+     - 3 / 0.5
+     - 1.60
+     - 154
+   * - 45
+     - 3 / 0.5
+     - 1.77
+     - 167
+   * - 60
+     - 3 / 0.5
+     - 1.88
+     - 175
+   * - 30
+     - 6 / 0.5
+     - 1.80
+     - 176
+   * - 45
+     - 6 / 0.5
+     - 2.03
+     - 195
+
+We took 45 um and 6 / 0.5 fingers for every device on nbias (tail diode, units and legs, buffer and detector sinks), so the mirror ratios are unchanged. On the schematic the trim at ss_cold then ended at amp code 9 with 331 mV and a start-up of 22.8 ns.
+
+Amp trim from two close readings
+--------------------------------
+With amp code 8 re-centred near 300 mV, the preset after step 1 lands one or two codes from 8, and the trim drew its line through two readings one code apart, taken at different band codes. On two mismatch samples at tt (schematic) this sent the amp code to 5 (239 mV) and to 0, where the tank did not settle within the 110 ns start-up run, so step 6 failed. The line is now used only for readings at least two codes apart whose slope lies within a factor of three of the proportional one. Step 5 reads the detector a second time at the kept band after a move of two codes or more, so the line comes from two readings at one band, whose detector offset cancels. Before that change the trim on the extracted core at tt moved from code 9 to 5 on the proportional law and ended at 251 mV.
+
+Wake with a large iref net
+--------------------------
+With 1 pF on iref the net takes about 50 ns to fall from the reference's supply to the pin voltage, and the first join delay (about 10 ns at tt) put the rest of its charge on nbias. ``wake`` at tt gave a tail-current error of 12.6% with 1 pF. The delay was lengthened to about 15 ns (72 kohm). The largest iref net capacitance that still meets the wake budget is stated in the README's pin table.
+
+Ideal reference into a blocked pin
+----------------------------------
+The tail turn-on bench fed iref from an ideal 20 uA source with 10 Mohm beside it. Once iref is blocked while en is low, that source drives the pin to about 200 V. The bench now uses the same kit PMOS reference as the whole-circuit benches.
+
+Bank steps on the extracted core
+--------------------------------
+The pad was first re-centred on the extracted core with the 23.8 fF units (3.3 um MIM) of the schematic design, moving it by the tank wiring beyond the 40 fF estimate (106 to 108 fF a side extracted). ``band_sweep`` on the extracted core then put 2.45 GHz at code 2.5 at ss_hot and code 15.5 at sf_cold, with steps of 12.1 to 19.2 MHz: the extracted wiring on each unit's plates adds to the off capacitance, so the steps came out about 12% smaller than on the schematic, and the corner spread took 13 codes with no spare code at sf_cold. The units are now 3.6 um (28.5 fF), for steps of 15 to 21 MHz at tt, and the pad was re-centred for that step on the extracted core. The switch stays 8.5 um: the MSB Q falls from 41 to 35 at ss_hot (``bank_loss``, schematic), against the coil's Q of 8, and a wider switch would add plate capacitance again.
+
+A schematic fault that the whole circuit no longer sees
+-------------------------------------------------------
+The planted PMOS-diode slip patches ``cells/vco_pair.spice``. Once ``signoff/vco.toml`` simulates the extracted core, that patch no longer reaches the simulated netlist, and ``function_tt`` passed under it in the faults check of ``signoff run signoff/vco.toml``. The slip is now planted in the core's own configuration, where LVS catches the schematic that no longer matches the drawing. The whole circuit carries a slip in a block that stays a schematic there, the buffer.
+
+A dead buffer stopped the trim
+------------------------------
+Under the buffer slip (both followers on one tank side) step 6 of the trim stopped with "fewer than two whole half periods in the window" at every corner, because the buffer's swing was read from the half-period peaks between zero crossings. The trim then printed no buffer figure at all, where it should print a low one. The buffer swing is now half the peak-to-peak value over the last 10 ns, which needs no crossing.
+
+No spare band code at 85 C and 1.9 V with MIM high
+--------------------------------------------------
+With the 399 fF pad centred on the five locked corners, ``make crossings`` trimmed the fs corner at 85 C, 1.9 V and MIM high to band code 0, 5.8 MHz high, with no code left below it; the ff, tt, ss and sf corners there took code 1. The locked corners all run the slow ends at 1.7 V, but the higher supply raises the tank's common mode and with it the varactor and pair capacitance, so 1.9 V at 85 C with MIM high is the slowest tank of all (161 MHz low at code 8). The highest code anywhere was 12, at -40 C, 1.7 V and MIM low, so the spread sat about one code too low in the bank. The pad is now 13.55 um (376 fF a side, one LSB less), and ``band_sweep`` on the extracted core puts 2.45 GHz at code 1.4 there, 1.6 in the ff corner, 6.3 at tt and 13.9 at sf_cold, leaving a spare code at each end. The crossings were run again on that pad (``doc/crossings.rst``).

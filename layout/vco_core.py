@@ -9,8 +9,8 @@ import gdstk
 PAIR_N = dict(w=4.5, l=0.15, fingers=5)     # a quad half; W=45 nf=9 does not split in two
 PAIR_P = dict(w=5, l=0.15, fingers=20)
 VARACTOR = dict(w=5, l=0.5, fingers=8)
-UNIT_CAP = 3.3                              # MIM W = L
-PAD_W, PAD_L = 16.1, 16.1
+UNIT_CAP = 3.6                              # MIM W = L
+PAD_W, PAD_L = 13.55, 13.55
 BANK_SWITCH = dict(w=8.5, l=0.15)
 PULL_DOWN = dict(w=0.42, l=6)
 PULL_UP = dict(w=0.42, l=2)
@@ -24,7 +24,7 @@ LEG_SWITCH = dict(w=3, l=0.15)
 LEG_SWITCHES = [1, 2, 4, 8]
 ENABLE = dict(w=6, l=0.15, fingers=8)
 KEEP_ALIVE = dict(w=0.42, l=3.3)
-HOLD_CAP = dict(w=5, l=2, fingers=12, count=15)
+HOLD_CAP = dict(w=15, l=2, fingers=15, count=4)  # diffusion within 15 um of its taps
 HOLD_CAP_ROW = 15                           # fingers a row
 BLOCK = dict(w=2, l=0.5)                    # iref block switch
 ISOLATION = dict(w=1, l=0.5)

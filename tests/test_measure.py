@@ -46,6 +46,22 @@ def test_amplitude_with_an_offset_counts_both_half_periods():
     assert measure.amplitude(time, value + 0.01, 5e-9, 15e-9) == pytest.approx(0.25, rel=2e-3)
 
 
+def test_swing_is_half_the_peak_to_peak_and_ignores_an_offset():
+    time, value = sine(amplitude=0.2)
+    assert measure.swing(time, value + 0.9, 5e-9, 15e-9) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_swing_of_a_stopped_output_is_near_zero_not_an_error():
+    time, value = sine(amplitude=1e-4)
+    assert measure.swing(time, value + 0.9, 5e-9, 15e-9) == pytest.approx(1e-4, rel=1e-2)
+
+
+def test_swing_of_an_empty_window_fails():
+    time, value = sine()
+    with pytest.raises(MeasurementError):
+        measure.swing(time, value, 30e-9, 40e-9)
+
+
 def test_startup_time_of_a_known_envelope():
     from synthetic import SyntheticVco
 

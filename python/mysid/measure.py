@@ -88,6 +88,14 @@ def amplitude(time, value, start, stop):
     return float(numpy.mean(peaks))
 
 
+def swing(time, value, start, stop):
+    """Half the peak-to-peak value inside the window. Unlike amplitude it needs no
+    zero crossings, so an output that has stopped reads near zero, not as an error."""
+    time, value = _checked(time, value)
+    time, value = _window(time, value, start, stop)
+    return float(0.5 * (numpy.max(value) - numpy.min(value)))
+
+
 def mean(time, value, start, stop):
     time, value = _checked(time, value)
     time, value = _window(time, value, start, stop)

@@ -192,7 +192,7 @@ def trim(circuit):
         startup = measure.startup_time(record.time, record.tank, record.enable_time)
         final_freq = measure.frequency(record.time, record.tank)
         tank = measure.amplitude(record.time, record.tank, *window)
-        buffer = measure.amplitude(record.time, record.buffer, *window)
+        buffer = measure.swing(record.time, record.buffer, *window)
         reading = measure.mean(record.time, record.detector, end - 3e-9, end)
     except (MeasurementError, SimulationError) as error:
         raise TrimError(6, f"band {band}, amp {amp}: {error}") from error

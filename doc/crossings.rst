@@ -1,0 +1,1281 @@
+Crossings
+=========
+
+Written by ``benches/crossings_table.py`` from the logs of ``make crossings``, which runs
+``signoff sim benches/blocks.toml`` with each block's shortest bench and the trim at every
+crossing of ``benches/crossings.toml``. A corner is named x_PROCESS_TEMPERATURE_SUPPLY_PASSIVES,
+where cold is -40 C, hot is 85 C and the passives are the kit's MIM and poly corners.
+The trim runs the whole circuit on the extracted core (vco_core drawn and extracted with its
+wiring capacitance, buffer and detector from their schematics); the block benches load their
+block alone from its schematic.
+A figure that a run did not print is written as missing, and a trim that stopped names its step.
+
+Trim outside its limits
+-----------------------
+
+The trim's figures checked here against the specification's limits and the plan's code
+ranges (a spare band code at each end, the amp code within 2 to 13).
+
+- x_fs_hot_1v9_high: band_code = 0 (band code 1 to 14)
+
+Figures
+-------
+
+.. list-table:: pair_stack
+   :header-rows: 1
+
+   * - corner
+     - margin_mv
+     - i_tail_ua
+     - gm_pair_ms
+   * - x_tt_cold_1v7_low
+     - 57.3435
+     - 249.053
+     - 2.55304
+   * - x_tt_cold_1v7_high
+     - 56.171
+     - 252.003
+     - 2.57936
+   * - x_tt_cold_1v9_low
+     - 225.863
+     - 271.387
+     - 2.77433
+   * - x_tt_cold_1v9_high
+     - 224.592
+     - 274.839
+     - 2.80474
+   * - x_tt_hot_1v7_low
+     - 311.752
+     - 285.447
+     - 2.04819
+   * - x_tt_hot_1v7_high
+     - 309.821
+     - 289.213
+     - 2.07234
+   * - x_tt_hot_1v9_low
+     - 487.326
+     - 294.737
+     - 2.12178
+   * - x_tt_hot_1v9_high
+     - 485.371
+     - 298.638
+     - 2.14678
+   * - x_ss_cold_1v7_low
+     - -9.80146
+     - 193.549
+     - 2.0247
+   * - x_ss_cold_1v7_high
+     - -10.4131
+     - 194.595
+     - 2.03453
+   * - x_ss_cold_1v9_low
+     - 136.47
+     - 262.319
+     - 2.66728
+   * - x_ss_cold_1v9_high
+     - 135.323
+     - 265.306
+     - 2.69373
+   * - x_ss_hot_1v7_low
+     - 218.89
+     - 278.37
+     - 2.01776
+   * - x_ss_hot_1v7_high
+     - 217.189
+     - 281.617
+     - 2.03905
+   * - x_ss_hot_1v9_low
+     - 390.285
+     - 288.441
+     - 2.09591
+   * - x_ss_hot_1v9_high
+     - 388.551
+     - 291.832
+     - 2.1181
+   * - x_ff_cold_1v7_low
+     - 169.401
+     - 266.796
+     - 2.81621
+   * - x_ff_cold_1v7_high
+     - 168.077
+     - 270.551
+     - 2.85051
+   * - x_ff_cold_1v9_low
+     - 343.143
+     - 281.201
+     - 2.97202
+   * - x_ff_cold_1v9_high
+     - 341.777
+     - 285.19
+     - 3.0083
+   * - x_ff_hot_1v7_low
+     - 422.246
+     - 293.212
+     - 2.10798
+   * - x_ff_hot_1v7_high
+     - 420.061
+     - 297.613
+     - 2.13579
+   * - x_ff_hot_1v9_low
+     - 602.522
+     - 302.185
+     - 2.18205
+   * - x_ff_hot_1v9_high
+     - 600.318
+     - 306.722
+     - 2.21078
+   * - x_sf_cold_1v7_low
+     - 31.2155
+     - 241.141
+     - 2.47104
+   * - x_sf_cold_1v7_high
+     - 30.0912
+     - 243.849
+     - 2.49537
+   * - x_sf_cold_1v9_low
+     - 196.873
+     - 270.755
+     - 2.75842
+   * - x_sf_cold_1v9_high
+     - 195.562
+     - 274.313
+     - 2.78978
+   * - x_sf_hot_1v7_low
+     - 285.379
+     - 285.75
+     - 2.04996
+   * - x_sf_hot_1v7_high
+     - 283.328
+     - 289.774
+     - 2.07586
+   * - x_sf_hot_1v9_low
+     - 460.556
+     - 295.374
+     - 2.12638
+   * - x_sf_hot_1v9_high
+     - 458.477
+     - 299.55
+     - 2.15324
+   * - x_fs_cold_1v7_low
+     - 92.7811
+     - 231.716
+     - 2.40501
+   * - x_fs_cold_1v7_high
+     - 92.0456
+     - 233.474
+     - 2.42094
+   * - x_fs_cold_1v9_low
+     - 254.197
+     - 271.818
+     - 2.78472
+   * - x_fs_cold_1v9_high
+     - 252.959
+     - 275.175
+     - 2.8142
+   * - x_fs_hot_1v7_low
+     - 337.339
+     - 285.093
+     - 2.04443
+   * - x_fs_hot_1v7_high
+     - 335.505
+     - 288.647
+     - 2.0671
+   * - x_fs_hot_1v9_low
+     - 513.265
+     - 294.118
+     - 2.11554
+   * - x_fs_hot_1v9_high
+     - 511.408
+     - 297.794
+     - 2.13898
+
+.. list-table:: varactor_cv
+   :header-rows: 1
+
+   * - corner
+     - swing_ff
+     - q_min
+     - rising_steps
+   * - x_tt_cold_1v7_low
+     - 110.742
+     - 17.5393
+     - 1
+   * - x_tt_cold_1v7_high
+     - 110.686
+     - 17.5415
+     - 1
+   * - x_tt_cold_1v9_low
+     - 120.259
+     - 16.8909
+     - 0
+   * - x_tt_cold_1v9_high
+     - 120.25
+     - 16.8926
+     - 0
+   * - x_tt_hot_1v7_low
+     - 107.913
+     - 17.3108
+     - 1
+   * - x_tt_hot_1v7_high
+     - 107.837
+     - 17.3141
+     - 1
+   * - x_tt_hot_1v9_low
+     - 117.112
+     - 16.7288
+     - 0
+   * - x_tt_hot_1v9_high
+     - 117.098
+     - 16.7311
+     - 0
+   * - x_ss_cold_1v7_low
+     - 106.654
+     - 17.6704
+     - 1
+   * - x_ss_cold_1v7_high
+     - 106.621
+     - 17.6714
+     - 1
+   * - x_ss_cold_1v9_low
+     - 119.311
+     - 17.009
+     - 0
+   * - x_ss_cold_1v9_high
+     - 119.296
+     - 17.0107
+     - 0
+   * - x_ss_hot_1v7_low
+     - 102.908
+     - 17.4896
+     - 1
+   * - x_ss_hot_1v7_high
+     - 102.818
+     - 17.4928
+     - 1
+   * - x_ss_hot_1v9_low
+     - 115.878
+     - 16.8486
+     - 0
+   * - x_ss_hot_1v9_high
+     - 115.853
+     - 16.8509
+     - 0
+   * - x_ff_cold_1v7_low
+     - 115.621
+     - 17.3285
+     - 0
+   * - x_ff_cold_1v7_high
+     - 115.582
+     - 17.3307
+     - 1
+   * - x_ff_cold_1v9_low
+     - 120.763
+     - 16.7455
+     - 0
+   * - x_ff_cold_1v9_high
+     - 120.762
+     - 16.747
+     - 0
+   * - x_ff_hot_1v7_low
+     - 112.335
+     - 17.1179
+     - 1
+   * - x_ff_hot_1v7_high
+     - 112.277
+     - 17.1211
+     - 1
+   * - x_ff_hot_1v9_low
+     - 117.671
+     - 16.6006
+     - 0
+   * - x_ff_hot_1v9_high
+     - 117.669
+     - 16.6028
+     - 0
+   * - x_sf_cold_1v7_low
+     - 108.996
+     - 17.6104
+     - 1
+   * - x_sf_cold_1v7_high
+     - 108.937
+     - 17.6125
+     - 1
+   * - x_sf_cold_1v9_low
+     - 120.103
+     - 16.9441
+     - 0
+   * - x_sf_cold_1v9_high
+     - 120.092
+     - 16.9459
+     - 0
+   * - x_sf_hot_1v7_low
+     - 106.587
+     - 17.3709
+     - 1
+   * - x_sf_hot_1v7_high
+     - 106.495
+     - 17.3745
+     - 1
+   * - x_sf_hot_1v9_low
+     - 116.964
+     - 16.7705
+     - 0
+   * - x_sf_hot_1v9_high
+     - 116.944
+     - 16.773
+     - 0
+   * - x_fs_cold_1v7_low
+     - 112.644
+     - 17.4538
+     - 1
+   * - x_fs_cold_1v7_high
+     - 112.613
+     - 17.4552
+     - 1
+   * - x_fs_cold_1v9_low
+     - 120.322
+     - 16.8409
+     - 0
+   * - x_fs_cold_1v9_high
+     - 120.317
+     - 16.8424
+     - 0
+   * - x_fs_hot_1v7_low
+     - 109.083
+     - 17.2541
+     - 1
+   * - x_fs_hot_1v7_high
+     - 109.015
+     - 17.2571
+     - 1
+   * - x_fs_hot_1v9_low
+     - 117.182
+     - 16.6896
+     - 0
+   * - x_fs_hot_1v9_high
+     - 117.172
+     - 16.6916
+     - 0
+
+.. list-table:: bank_steps
+   :header-rows: 1
+
+   * - corner
+     - lsb_ff
+     - dnl_max_lsb
+     - c_off_ff
+   * - x_tt_cold_1v7_low
+     - 17.2717
+     - 0.000193152
+     - 97.4905
+   * - x_tt_cold_1v7_high
+     - 25.921
+     - 0.000138314
+     - 105.452
+   * - x_tt_cold_1v9_low
+     - 17.3157
+     - 0.000206116
+     - 96.8418
+   * - x_tt_cold_1v9_high
+     - 25.9767
+     - 0.000149985
+     - 104.643
+   * - x_tt_hot_1v7_low
+     - 17.2015
+     - 0.000361622
+     - 98.4056
+   * - x_tt_hot_1v7_high
+     - 25.8266
+     - 0.000255965
+     - 106.552
+   * - x_tt_hot_1v9_low
+     - 17.2576
+     - 0.000290409
+     - 97.5998
+   * - x_tt_hot_1v9_high
+     - 25.8965
+     - 0.000204096
+     - 105.584
+   * - x_ss_cold_1v7_low
+     - 16.9981
+     - 0.000289182
+     - 101.557
+   * - x_ss_cold_1v7_high
+     - 25.5958
+     - 0.000219628
+     - 110.246
+   * - x_ss_cold_1v9_low
+     - 17.0512
+     - 0.000241402
+     - 100.785
+   * - x_ss_cold_1v9_high
+     - 25.6635
+     - 0.000183626
+     - 109.288
+   * - x_ss_hot_1v7_low
+     - 16.9218
+     - 0.000428701
+     - 102.548
+   * - x_ss_hot_1v7_high
+     - 25.4925
+     - 0.00032045
+     - 111.441
+   * - x_ss_hot_1v9_low
+     - 16.9869
+     - 0.000370135
+     - 101.622
+   * - x_ss_hot_1v9_high
+     - 25.5743
+     - 0.000277547
+     - 110.329
+   * - x_ff_cold_1v7_low
+     - 17.5654
+     - 0.000125854
+     - 93.1372
+   * - x_ff_cold_1v7_high
+     - 26.2687
+     - 8.52033E-05
+     - 100.352
+   * - x_ff_cold_1v9_low
+     - 17.599
+     - 0.000112362
+     - 92.6409
+   * - x_ff_cold_1v9_high
+     - 26.3121
+     - 7.65253E-05
+     - 99.7199
+   * - x_ff_hot_1v7_low
+     - 17.4987
+     - 0.000269421
+     - 93.9613
+   * - x_ff_hot_1v7_high
+     - 26.1759
+     - 0.000172009
+     - 101.342
+   * - x_ff_hot_1v9_low
+     - 17.5443
+     - 0.00028847
+     - 93.3014
+   * - x_ff_hot_1v9_high
+     - 26.2327
+     - 0.000190608
+     - 100.548
+   * - x_sf_cold_1v7_low
+     - 17.6769
+     - 0.000192774
+     - 91.4222
+   * - x_sf_cold_1v7_high
+     - 26.3938
+     - 0.000138417
+     - 98.3826
+   * - x_sf_cold_1v9_low
+     - 17.7061
+     - 0.000188399
+     - 90.9934
+   * - x_sf_cold_1v9_high
+     - 26.4317
+     - 0.000136304
+     - 97.8358
+   * - x_sf_hot_1v7_low
+     - 17.6121
+     - 0.000326958
+     - 92.295
+   * - x_sf_hot_1v7_high
+     - 26.3057
+     - 0.000229102
+     - 99.4176
+   * - x_sf_hot_1v9_low
+     - 17.652
+     - 0.000307376
+     - 91.7008
+   * - x_sf_hot_1v9_high
+     - 26.3578
+     - 0.000217518
+     - 98.707
+   * - x_fs_cold_1v7_low
+     - 16.9109
+     - 0.000205503
+     - 102.891
+   * - x_fs_cold_1v7_high
+     - 25.4958
+     - 0.000147672
+     - 111.804
+   * - x_fs_cold_1v9_low
+     - 16.9674
+     - 0.000190174
+     - 102.058
+   * - x_fs_cold_1v9_high
+     - 25.5668
+     - 0.000137304
+     - 110.77
+   * - x_fs_hot_1v7_low
+     - 16.8371
+     - 0.000319459
+     - 103.845
+   * - x_fs_hot_1v7_high
+     - 25.395
+     - 0.000222586
+     - 112.963
+   * - x_fs_hot_1v9_low
+     - 16.9058
+     - 0.000304839
+     - 102.856
+   * - x_fs_hot_1v9_high
+     - 25.4809
+     - 0.000215304
+     - 111.771
+
+.. list-table:: tail_ratio
+   :header-rows: 1
+
+   * - corner
+     - i_code8_ua
+     - droop_pct
+   * - x_tt_cold_1v7_low
+     - 279.581
+     - 8.33608
+   * - x_tt_cold_1v7_high
+     - 283.211
+     - 8.33732
+   * - x_tt_cold_1v9_low
+     - 280.07
+     - 8.33988
+   * - x_tt_cold_1v9_high
+     - 283.714
+     - 8.341
+   * - x_tt_hot_1v7_low
+     - 285.177
+     - 8.35774
+   * - x_tt_hot_1v7_high
+     - 289.027
+     - 8.3761
+   * - x_tt_hot_1v9_low
+     - 285.645
+     - 8.32547
+   * - x_tt_hot_1v9_high
+     - 289.508
+     - 8.34282
+   * - x_ss_cold_1v7_low
+     - 277.524
+     - 8.10589
+   * - x_ss_cold_1v7_high
+     - 280.691
+     - 8.10763
+   * - x_ss_cold_1v9_low
+     - 278.933
+     - 8.10633
+   * - x_ss_cold_1v9_high
+     - 282.216
+     - 8.10792
+   * - x_ss_hot_1v7_low
+     - 283.81
+     - 8.21406
+   * - x_ss_hot_1v7_high
+     - 287.212
+     - 8.23197
+   * - x_ss_hot_1v9_low
+     - 284.312
+     - 8.17128
+   * - x_ss_hot_1v9_high
+     - 287.727
+     - 8.188
+   * - x_ff_cold_1v7_low
+     - 280.927
+     - 8.58261
+   * - x_ff_cold_1v7_high
+     - 284.984
+     - 8.58301
+   * - x_ff_cold_1v9_low
+     - 281.363
+     - 8.58135
+   * - x_ff_cold_1v9_high
+     - 285.434
+     - 8.58156
+   * - x_ff_hot_1v7_low
+     - 286.683
+     - 8.56066
+   * - x_ff_hot_1v7_high
+     - 291.078
+     - 8.58055
+   * - x_ff_hot_1v9_low
+     - 287.131
+     - 8.53723
+   * - x_ff_hot_1v9_high
+     - 291.542
+     - 8.55624
+   * - x_sf_cold_1v7_low
+     - 281.575
+     - 8.32935
+   * - x_sf_cold_1v7_high
+     - 285.361
+     - 8.33063
+   * - x_sf_cold_1v9_low
+     - 282.003
+     - 8.33101
+   * - x_sf_cold_1v9_high
+     - 285.801
+     - 8.33215
+   * - x_sf_hot_1v7_low
+     - 287.09
+     - 8.34574
+   * - x_sf_hot_1v7_high
+     - 291.231
+     - 8.36514
+   * - x_sf_hot_1v9_low
+     - 287.531
+     - 8.31494
+   * - x_sf_hot_1v9_high
+     - 291.687
+     - 8.33334
+   * - x_fs_cold_1v7_low
+     - 252.938
+     - 8.33589
+   * - x_fs_cold_1v7_high
+     - 254.957
+     - 8.33607
+   * - x_fs_cold_1v9_low
+     - 278.195
+     - 8.34782
+   * - x_fs_cold_1v9_high
+     - 281.704
+     - 8.34893
+   * - x_fs_hot_1v7_low
+     - 283.341
+     - 8.37079
+   * - x_fs_hot_1v7_high
+     - 286.953
+     - 8.38839
+   * - x_fs_hot_1v9_low
+     - 283.853
+     - 8.33714
+   * - x_fs_hot_1v9_high
+     - 287.479
+     - 8.3537
+
+.. list-table:: buffer_gain
+   :header-rows: 1
+
+   * - corner
+     - gain
+     - buf_mv
+     - sink_min_mv
+   * - x_tt_cold_1v7_low
+     - 0.66178
+     - 198.67
+     - 792.572
+   * - x_tt_cold_1v7_high
+     - 0.676274
+     - 203.048
+     - 791.458
+   * - x_tt_cold_1v9_low
+     - 0.677912
+     - 203.515
+     - 975.364
+   * - x_tt_cold_1v9_high
+     - 0.692546
+     - 207.936
+     - 974.265
+   * - x_tt_hot_1v7_low
+     - 0.608576
+     - 182.704
+     - 841.763
+   * - x_tt_hot_1v7_high
+     - 0.623185
+     - 187.113
+     - 840.419
+   * - x_tt_hot_1v9_low
+     - 0.623163
+     - 187.085
+     - 1024.36
+   * - x_tt_hot_1v9_high
+     - 0.637883
+     - 191.529
+     - 1023.02
+   * - x_ss_cold_1v7_low
+     - 0.650348
+     - 195.233
+     - 753.871
+   * - x_ss_cold_1v7_high
+     - 0.664044
+     - 199.371
+     - 752.776
+   * - x_ss_cold_1v9_low
+     - 0.669246
+     - 200.908
+     - 934.443
+   * - x_ss_cold_1v9_high
+     - 0.68316
+     - 205.112
+     - 933.335
+   * - x_ss_hot_1v7_low
+     - 0.588309
+     - 176.616
+     - 805.937
+   * - x_ss_hot_1v7_high
+     - 0.602154
+     - 180.795
+     - 804.643
+   * - x_ss_hot_1v9_low
+     - 0.605345
+     - 181.732
+     - 986.549
+   * - x_ss_hot_1v9_high
+     - 0.619323
+     - 185.953
+     - 985.254
+   * - x_ff_cold_1v7_low
+     - 0.655917
+     - 196.916
+     - 832.645
+   * - x_ff_cold_1v7_high
+     - 0.671254
+     - 201.547
+     - 831.466
+   * - x_ff_cold_1v9_low
+     - 0.670492
+     - 201.292
+     - 1017.44
+   * - x_ff_cold_1v9_high
+     - 0.685944
+     - 205.959
+     - 1016.25
+   * - x_ff_hot_1v7_low
+     - 0.612303
+     - 183.825
+     - 873.873
+   * - x_ff_hot_1v7_high
+     - 0.627887
+     - 188.528
+     - 872.441
+   * - x_ff_hot_1v9_low
+     - 0.623947
+     - 187.322
+     - 1059.03
+   * - x_ff_hot_1v9_high
+     - 0.639633
+     - 192.056
+     - 1057.59
+   * - x_sf_cold_1v7_low
+     - 0.681626
+     - 204.629
+     - 829.515
+   * - x_sf_cold_1v7_high
+     - 0.696522
+     - 209.129
+     - 828.428
+   * - x_sf_cold_1v9_low
+     - 0.695998
+     - 208.945
+     - 1012.7
+   * - x_sf_cold_1v9_high
+     - 0.710989
+     - 213.474
+     - 1011.63
+   * - x_sf_hot_1v7_low
+     - 0.63029
+     - 189.225
+     - 879.028
+   * - x_sf_hot_1v7_high
+     - 0.64539
+     - 193.783
+     - 877.639
+   * - x_sf_hot_1v9_low
+     - 0.643358
+     - 193.149
+     - 1061.97
+   * - x_sf_hot_1v9_high
+     - 0.658548
+     - 197.735
+     - 1060.6
+   * - x_fs_cold_1v7_low
+     - 0.624559
+     - 187.495
+     - 760.947
+   * - x_fs_cold_1v7_high
+     - 0.63754
+     - 191.417
+     - 760.194
+   * - x_fs_cold_1v9_low
+     - 0.659048
+     - 197.849
+     - 937.321
+   * - x_fs_cold_1v9_high
+     - 0.673288
+     - 202.151
+     - 936.178
+   * - x_fs_hot_1v7_low
+     - 0.586842
+     - 176.176
+     - 803.931
+   * - x_fs_hot_1v7_high
+     - 0.600983
+     - 180.444
+     - 802.622
+   * - x_fs_hot_1v9_low
+     - 0.602902
+     - 181
+     - 986.173
+   * - x_fs_hot_1v9_high
+     - 0.617188
+     - 185.312
+     - 984.864
+
+.. list-table:: detector_transfer
+   :header-rows: 1
+
+   * - corner
+     - det_a300_mv
+     - settle_ns
+   * - x_tt_cold_1v7_low
+     - 76.2801
+     - 4.54357
+   * - x_tt_cold_1v7_high
+     - 76.2884
+     - 5.37776
+   * - x_tt_cold_1v9_low
+     - 76.3002
+     - 4.35611
+   * - x_tt_cold_1v9_high
+     - 76.3086
+     - 5.37461
+   * - x_tt_hot_1v7_low
+     - 65.4656
+     - 6.5903
+   * - x_tt_hot_1v7_high
+     - 65.4689
+     - 8.02803
+   * - x_tt_hot_1v9_low
+     - 65.4812
+     - 6.39586
+   * - x_tt_hot_1v9_high
+     - 65.4844
+     - 8.0221
+   * - x_ss_cold_1v7_low
+     - 75.9773
+     - 4.55694
+   * - x_ss_cold_1v7_high
+     - 75.9856
+     - 5.57784
+   * - x_ss_cold_1v9_low
+     - 75.9549
+     - 4.55389
+   * - x_ss_cold_1v9_high
+     - 75.9631
+     - 5.57315
+   * - x_ss_hot_1v7_low
+     - 65.0576
+     - 6.60092
+   * - x_ss_hot_1v7_high
+     - 65.0609
+     - 8.23176
+   * - x_ss_hot_1v9_low
+     - 65.0107
+     - 6.59691
+   * - x_ss_hot_1v9_high
+     - 65.0139
+     - 8.22461
+   * - x_ff_cold_1v7_low
+     - 76.3115
+     - 4.35067
+   * - x_ff_cold_1v7_high
+     - 76.3201
+     - 5.3635
+   * - x_ff_cold_1v9_low
+     - 76.4022
+     - 4.34746
+   * - x_ff_cold_1v9_high
+     - 76.4107
+     - 5.17355
+   * - x_ff_hot_1v7_low
+     - 65.6145
+     - 6.38973
+   * - x_ff_hot_1v7_high
+     - 65.618
+     - 7.82394
+   * - x_ff_hot_1v9_low
+     - 65.7095
+     - 6.38284
+   * - x_ff_hot_1v9_high
+     - 65.7129
+     - 7.81778
+   * - x_sf_cold_1v7_low
+     - 76.5563
+     - 4.54931
+   * - x_sf_cold_1v7_high
+     - 76.5649
+     - 5.56516
+   * - x_sf_cold_1v9_low
+     - 76.5799
+     - 4.54197
+   * - x_sf_cold_1v9_high
+     - 76.5885
+     - 5.37764
+   * - x_sf_hot_1v7_low
+     - 65.6806
+     - 6.59201
+   * - x_sf_hot_1v7_high
+     - 65.684
+     - 8.02971
+   * - x_sf_hot_1v9_low
+     - 65.6993
+     - 6.58437
+   * - x_sf_hot_1v9_high
+     - 65.7026
+     - 8.0253
+   * - x_fs_cold_1v7_low
+     - 75.9614
+     - 4.35709
+   * - x_fs_cold_1v7_high
+     - 75.9697
+     - 5.37615
+   * - x_fs_cold_1v9_low
+     - 75.9765
+     - 4.35457
+   * - x_fs_cold_1v9_high
+     - 75.9848
+     - 5.37196
+   * - x_fs_hot_1v7_low
+     - 65.2135
+     - 6.58962
+   * - x_fs_hot_1v7_high
+     - 65.2168
+     - 8.02721
+   * - x_fs_hot_1v9_low
+     - 65.2255
+     - 6.39478
+   * - x_fs_hot_1v9_high
+     - 65.2287
+     - 8.01893
+
+.. list-table:: trim
+   :header-rows: 1
+
+   * - corner
+     - untrimmed_err_mhz
+     - freq_err_mhz
+     - band_code
+     - amp_code
+     - amp_mv
+     - buf_mv
+     - startup_ns
+   * - x_tt_cold_1v7_low
+     - 62.4075
+     - -0.758164
+     - 12
+     - 6
+     - 293.112
+     - 191.41
+     - 17.4376
+   * - x_tt_cold_1v7_high
+     - -110.97
+     - -5.49937
+     - 3
+     - 6
+     - 289.182
+     - 193.709
+     - 18.3429
+   * - x_tt_cold_1v9_low
+     - 21.1923
+     - -0.759399
+     - 9
+     - 5
+     - 285.382
+     - 191.206
+     - 15.9836
+   * - x_tt_cold_1v9_high
+     - -146.437
+     - -3.23493
+     - 1
+     - 5
+     - 280.354
+     - 192.714
+     - 17.0152
+   * - x_tt_hot_1v7_low
+     - 45.4901
+     - 0.340723
+     - 11
+     - 8
+     - 313.056
+     - 184.725
+     - 22.6736
+   * - x_tt_hot_1v7_high
+     - -123.872
+     - 3.55189
+     - 2
+     - 8
+     - 321.549
+     - 193.523
+     - 23.2194
+   * - x_tt_hot_1v9_low
+     - 8.22102
+     - 6.42262
+     - 8
+     - 7
+     - 303.779
+     - 184.351
+     - 22.712
+   * - x_tt_hot_1v9_high
+     - -156.39
+     - -10.9541
+     - 1
+     - 7
+     - 299.542
+     - 187.235
+     - 24.5273
+   * - x_ss_cold_1v7_low
+     - 67.9375
+     - 3.13226
+     - 12
+     - 6
+     - 275.988
+     - 179.048
+     - 27.1853
+   * - x_ss_cold_1v7_high
+     - -109.212
+     - -4.02202
+     - 3
+     - 6
+     - 271.866
+     - 180.874
+     - 28.9257
+   * - x_ss_cold_1v9_low
+     - 26.8792
+     - 5.88579
+     - 9
+     - 5
+     - 280.388
+     - 185.926
+     - 16.9433
+   * - x_ss_cold_1v9_high
+     - -141.709
+     - 1.3995
+     - 1
+     - 5
+     - 275.752
+     - 187.524
+     - 18.1318
+   * - x_ss_hot_1v7_low
+     - 53.4182
+     - -6.25666
+     - 12
+     - 8
+     - 306.259
+     - 175.666
+     - 23.3226
+   * - x_ss_hot_1v7_high
+     - -118.313
+     - 9.16542
+     - 2
+     - 8
+     - 323.114
+     - 187.717
+     - 23.1255
+   * - x_ss_hot_1v9_low
+     - 15.3852
+     - 0.315458
+     - 9
+     - 8
+     - 328.984
+     - 191.531
+     - 19.9745
+   * - x_ss_hot_1v9_high
+     - -150.179
+     - -5.59996
+     - 1
+     - 7
+     - 302.876
+     - 183.375
+     - 23.9598
+   * - x_ff_cold_1v7_low
+     - 56.86
+     - -6.6814
+     - 12
+     - 5
+     - 279.421
+     - 181.652
+     - 15.8494
+   * - x_ff_cold_1v7_high
+     - -113.551
+     - -8.78741
+     - 3
+     - 5
+     - 274.945
+     - 183.666
+     - 16.6039
+   * - x_ff_cold_1v9_low
+     - 19.1359
+     - -4.69369
+     - 9
+     - 4
+     - 268.348
+     - 179.066
+     - 15.6399
+   * - x_ff_cold_1v9_high
+     - -147.198
+     - -3.15991
+     - 1
+     - 5
+     - 289.005
+     - 195.737
+     - 14.4999
+   * - x_ff_hot_1v7_low
+     - 37.1945
+     - 6.65646
+     - 10
+     - 8
+     - 311.606
+     - 184.774
+     - 22.2813
+   * - x_ff_hot_1v7_high
+     - -130.227
+     - -2.37458
+     - 2
+     - 8
+     - 312.914
+     - 190.682
+     - 23.3057
+   * - x_ff_hot_1v9_low
+     - 3.20762
+     - 2.95817
+     - 8
+     - 8
+     - 325.891
+     - 195.938
+     - 20.119
+   * - x_ff_hot_1v9_high
+     - -160.335
+     - -12.251
+     - 1
+     - 8
+     - 321.797
+     - 199.485
+     - 21.4569
+   * - x_sf_cold_1v7_low
+     - 71.1932
+     - 5.86816
+     - 12
+     - 6
+     - 291.237
+     - 195.562
+     - 18.5827
+   * - x_sf_cold_1v7_high
+     - -103.493
+     - 4.84814
+     - 3
+     - 6
+     - 289.775
+     - 199.287
+     - 19.3595
+   * - x_sf_cold_1v9_low
+     - 28.1453
+     - 5.72307
+     - 9
+     - 5
+     - 286.578
+     - 196.524
+     - 16.3406
+   * - x_sf_cold_1v9_high
+     - -140.033
+     - 6.80627
+     - 1
+     - 5
+     - 283.131
+     - 198.917
+     - 17.1976
+   * - x_sf_hot_1v7_low
+     - 53.2412
+     - 6.81342
+     - 11
+     - 8
+     - 317.579
+     - 193.382
+     - 22.711
+   * - x_sf_hot_1v7_high
+     - -116.975
+     - -9.45673
+     - 3
+     - 8
+     - 315.54
+     - 197.728
+     - 24.1936
+   * - x_sf_hot_1v9_low
+     - 14.3169
+     - -2.83877
+     - 9
+     - 7
+     - 301.34
+     - 189.167
+     - 23.4927
+   * - x_sf_hot_1v9_high
+     - -150.783
+     - -1.81167
+     - 1
+     - 7
+     - 306.086
+     - 196.499
+     - 24.2253
+   * - x_fs_cold_1v7_low
+     - 50.6719
+     - 6.11092
+     - 11
+     - 9
+     - 280.671
+     - 168.121
+     - 17.3933
+   * - x_fs_cold_1v7_high
+     - -121.823
+     - 6.24241
+     - 2
+     - 9
+     - 276.846
+     - 169.978
+     - 18.5298
+   * - x_fs_cold_1v9_low
+     - 15.5721
+     - -5.90459
+     - 9
+     - 5
+     - 284.062
+     - 185.612
+     - 15.7105
+   * - x_fs_cold_1v9_high
+     - -151.667
+     - -11.5532
+     - 1
+     - 5
+     - 277.657
+     - 186.415
+     - 16.8457
+   * - x_fs_hot_1v7_low
+     - 38.9779
+     - -5.05469
+     - 11
+     - 8
+     - 308.091
+     - 176.037
+     - 22.492
+   * - x_fs_hot_1v7_high
+     - -129.73
+     - -5.30018
+     - 2
+     - 8
+     - 314.629
+     - 183.686
+     - 23.3115
+   * - x_fs_hot_1v9_low
+     - 3.32285
+     - 3.07547
+     - 8
+     - 8
+     - 329.009
+     - 190.788
+     - 19.6453
+   * - x_fs_hot_1v9_high
+     - -160.911
+     - 5.77261
+     - 0
+     - 8
+     - 335.191
+     - 198.406
+     - 20.4001
+

@@ -27,10 +27,10 @@ The core (`vco_core`) holds the pair, varactor, bank and tail. The coil, buffer 
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | one supply |
 | en | in | 0 or vdd | enable, active high |
-| iref | in | 20 uA | reference current, sunk by the mirror diode, on before en rises |
+| iref | in | 20 uA | reference current from a PMOS source, sunk by the mirror diode while en is high and blocked while en is low, so the pin draws only leakage in sleep. Net capacitance at most 500 fF for the wake budget at ff_hot (5% of tail current after a 10 ms sleep); at most 100 fF keeps every one of the five corners inside it (300 fF gives 5.1% at sf_cold) |
 | vtune | in | 0.2 to 1.6 V | fine tuning, frequency rises with vtune |
 | band3..band0 | in | 0 or vdd | bank code, band3 is the MSB |
-| amp3..amp0 | in | 0 or vdd | tail current Iu (16 + code), Iu = 15 uA |
+| amp3..amp0 | in | 0 or vdd | tail current Iu (11 + code), Iu = 15 uA |
 | outp, outn | out | | buffer outputs |
 | det, detref | out | DC | amplitude reading, det minus detref |
 
@@ -75,17 +75,20 @@ Other targets:
 | `make gmid` | gm/ID tables of the kit devices (`build/gmid/gmid.csv`) and `doc/gmid_ic.png` |
 | `make review` | the block benches behind `doc/design_review.rst`, each at its corner |
 | `make block BENCH=name CORNER=corner` | one block bench from `benches/blocks.toml` |
-| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive corners |
+| `make crossings` | each block's shortest bench and the trim at the 40 crossings of process, supply, temperature and MIM corner, written to `doc/crossings.rst` (about 55 minutes on 8 cores, not run by CI) |
+| `make layout` | the core's GDS, `build/gds/vco_core.gds`, from `layout/vco_core.py` |
+| `make layout-png` | `doc/vco_core_layout.png`, the plot of that layout |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the levels `vco_core` and `vco` |
+| `layout/` | `vco_core.py`, the gdstk script that draws the core |
 | `benches/` | whole-circuit decks, the shared stimulus `drive.spice`, block benches and the gm/ID sweep |
 | `python/mysid/` | the trim procedure, the libngspice driver and the waveform measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`vco.toml`, the whole circuit; `core.toml`, the drawn core alone), the locked limits and the pending list |
 | `tests/` | pytest suite, its inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, failure notes and plots |
 
-`cells/vco_tail.spice` is written by `cells/vco_tail.py`, and `doc/gmid_ic.png` by `benches/gmid/tables.py`. `doc/startup_ss_hot.png` is drawn by the post step of the `startup_cm` block bench (`benches/plot_startup.py`) and copied there by `make review`.
+`cells/vco_tail.spice` is written by `cells/vco_tail.py`, `doc/gmid_ic.png` by `benches/gmid/tables.py`, `doc/vco_core_layout.png` by `layout/vco_core.py --plot` and `doc/crossings.rst` by `benches/crossings_table.py`. `doc/startup_ss_hot.png` is drawn by the post step of the `startup_cm` block bench (`benches/plot_startup.py`) and copied there by `make review`.
