@@ -125,7 +125,7 @@ The plan was revised to hold the bias through sleep, to add the sf_cold corner a
      - misses function and startup, judged from a false state
      - ``benches/held_bias.ngs`` runs through the disable edge, reads nbias 5 ns after en falls, and every start-up run (osc, trim step 6, startup_cm, supply, wake) forces that value in its disabled operating point.
      - ``wake`` (schematic) at the five corners; osc and the startup row (extracted)
-     - Held value 7.7 to 16.5 mV below the enabled one; the error at wake, 1 ns after the edge, is 0.23 mV tt, 1.45 mV ss_cold, 0.38 mV ss_hot, -0.16 mV ff_hot and 0.63 mV sf_cold (0.28 to 3.0% of tail current). Start-up after trim 18.6 to 28.9 ns at the five corners, extracted. Met.
+     - Held value 7.7 to 16.5 mV below the enabled one; the error at wake, 1 ns after the edge, is 0.23 mV tt, 1.45 mV ss_cold, 0.38 mV ss_hot, -0.16 mV ff_hot and 0.63 mV sf_cold (0.28 to 3.0% of tail current). Start-up after trim 18.5 to 28.8 ns at the five corners, extracted. Met.
    * - W4
      - A diode isolation switch at VGS = 0 with 0.7 V across it leaks about 0.8 pA at ff_hot.
      - misses the wake budget
@@ -137,25 +137,25 @@ The plan was revised to hold the bias through sleep, to add the sf_cold corner a
      - misreports the longest sleep
      - The hold bench forces nbias in a disabled operating point with gmin and abstol at 1e-15 and reads the current into nbias, again at gmin 1e-14.
      - ``nbias_hold`` (schematic) at ff_hot and tt
-     - ff_hot: 0.369 mV at gmin 1e-15 and 0.373 mV at 1e-14, 1% apart. At tt the current is 0.002 pA, and 0.007 pA at gmin 1e-14: there gmin dominates what little leaks, and both give under 0.01 mV per 10 ms. Cold start from nbias at 0 V: 792 ns at ff_hot and 860 ns at tt to the 1 dB band.
+     - ff_hot: 0.369 mV at gmin 1e-15 and 0.373 mV at 1e-14, 1% apart. At tt the current is 0.002 pA, and 0.007 pA at gmin 1e-14: there gmin dominates what little leaks, and both give under 0.01 mV per 10 ms. Cold start from nbias at 0 V: 787 ns at ff_hot and 856 ns at tt to the 1 dB band, with the capacitor as four 15-finger devices.
    * - W6
      - At ss_cold the stack leaves the tail in triode at balance, and the start-up margin is smallest there.
      - degrades the start-up margin
      - NMOS pair 30 to 45 um (pair, switches, buffer and detector load stay under 0.65 pF a side), every nbias finger 6/0.5 for a lower Vdsat.
      - ``pair_stack`` and ``core_balance`` at ss_cold; trim at ss_cold, schematic and extracted
-     - Schematic: VSG(p) 897 mV, VGS(n) 756 mV, switch 3 mV, tail Vdsat 54 mV, stack 1710 mV (margin -10 mV, was -37 mV), tail node 47 mV, 194.6 uA and (gmn + gmp)/2 of 2.03 mS at balance. ``core_balance``: 194.5 uA schematic, 191.3 uA extracted. Start-up after trim at ss_cold 26.2 ns schematic and 28.9 ns extracted, a margin of 13.8 and 11.1 ns against 40 ns. Triode at balance accepted as budgeted.
+     - Schematic: VSG(p) 897 mV, VGS(n) 756 mV, switch 3 mV, tail Vdsat 54 mV, stack 1710 mV (margin -10 mV, was -37 mV), tail node 47 mV, 194.6 uA and (gmn + gmp)/2 of 2.03 mS at balance. ``core_balance``: 194.5 uA schematic, 191.3 uA extracted. Start-up after trim at ss_cold 26.2 ns schematic and 28.8 ns extracted, a margin of 13.8 and 11.2 ns against 40 ns. Triode at balance accepted as budgeted.
    * - W7
      - With the diode on nbias at enable the kick ran the tail 25% high and the envelope overshot by 1.35 dB at tt.
      - degrades the start-up margin
      - Cancelled by the disable kick that the hold keeps (W3); no logic added.
      - ``startup_cm`` at the five corners (extracted)
-     - Overshoot 0.33 dB tt, 0.40 dB ss_cold, 0.13 dB ss_hot, 0.15 dB ff_hot and 0.62 dB sf_cold; nbias ends within 0.6 mV of its enabled value. sf_cold passes 0.5 dB, but a scratch copy of the bench with nbias tied to its enabled value by an ideal source overshoots 0.72 dB there, so the kick is not its cause (``doc/failures.rst``). Start-up there is 13.9 ns at mid codes and 18.6 ns after trim. Open at sf_cold.
+     - Overshoot 0.33 dB tt, 0.40 dB ss_cold, 0.13 dB ss_hot, 0.15 dB ff_hot and 0.62 dB sf_cold; nbias ends within 0.6 mV of its enabled value. sf_cold passes 0.5 dB, but a scratch copy of the bench with nbias tied to its enabled value by an ideal source overshoots 0.72 dB there, so the kick is not its cause (``doc/failures.rst``). Start-up there is 13.9 ns at mid codes and 18.8 ns after trim. Open at sf_cold.
    * - W8
      - The trim landed on amp codes 3 and 4 everywhere, with no code left for a corner that needs less current.
      - risks tank_amplitude
      - Eleven always-on units of 15 uA beside the binary ones, so the tail is Iu (11 + code); the amp line is trusted only between readings two codes apart.
      - the trim's amp_code at the corners, samples and crossings (extracted)
-     - Code 8 gives 321 mV at tt (osc, band 8). Trimmed amp codes 5 to 8 at the five corners and 5 to 7 on the ten samples; the crossings are in ``doc/crossings.rst``.
+     - Code 8 gives 321 mV at tt (osc, band 8). Trimmed amp codes 6 to 8 at the five corners and 4 to 7 on the ten samples; the crossings are in ``doc/crossings.rst``.
    * - W9
      - The extracted wiring adds tank capacitance and pushes the needed code toward the end of the bank.
      - risks freq_trimmed
@@ -167,10 +167,10 @@ The plan was revised to hold the bias through sleep, to add the sf_cold corner a
      - misses freq_trimmed
      - Units of 28.5 fF (3.6 um), steps 15 to 21 MHz at tt, and the pad centred for the asymmetric spread. sf_cold is a locked corner.
      - the freq_trimmed rows at the five corners and the samples; the trim at every crossing (extracted)
-     - Steps 13.8 to 25.7 MHz over the five corners (``band_sweep``). Trimmed error -4.0 to 9.2 MHz at the corners and -0.7 to 1.6 MHz on the samples. Crossings in ``doc/crossings.rst``.
+     - Steps 13.8 to 25.7 MHz over the five corners (``band_sweep``). Trimmed error -11.7 to 4.6 MHz at the corners and 2.6 to 4.3 MHz on the samples. Crossings in ``doc/crossings.rst``.
    * - W11
      - At -40 C with MIM low the detector reads above its range and the trim stopped at step 1.
      - misses every trim row at a cold corner
      - A reading above range steps the amp code down and reads again; only a dead tank, a failed simulation or a reading still above range at code 0 stops the trim, naming the step.
      - the trim rows at sf_cold (extracted); pytest (``test_an_amplitude_above_the_detector_range_steps_the_amp_code_down``)
-     - sf_cold trims to band 12, amp 6, 291 mV, 5.9 MHz error. Met.
+     - sf_cold trims to band 14, amp 6, 288 mV, -4.8 MHz error. Met.

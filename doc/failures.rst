@@ -49,11 +49,11 @@ Budgets still missed
 --------------------
 Each budget of the plan that is still missed, with the row it protects and the run that shows that row still holds. Block figures are from ``make review``.
 
-- Tail droop from 0.4 V to 0.15 V on the tail node is 8.1% at ss_cold against 5% (``tail_ratio``, schematic). A single L = 0.5 um finger alone droops 8%, so the finger size sets it. It protects the tank amplitude, which the amp trim sets: 272 to 326 mV after trim at the five corners, extracted.
+- Tail droop from 0.4 V to 0.15 V on the tail node is 8.1% at ss_cold against 5% (``tail_ratio``, schematic). A single L = 0.5 um finger alone droops 8%, so the finger size sets it. It protects the tank amplitude, which the amp trim sets: 272 to 321 mV after trim at the five corners, extracted.
 - The bank's off state is 110 fF a side at ss_cold and 93 fF at ff_hot against a budget of 60 fF (``bank_steps``, schematic), since the 28.5 fF units leave about 7 fF each when off. It protects the bank's range and step, and ``band_sweep`` on the extracted core still places 2.45 GHz between codes 3.5 and 13.9 at the five corners with steps of 13.8 to 25.7 MHz (``band_sweep``, extracted, 376 fF pad).
 - Varactor Q is 16.6 to 17.7 at vtune 0.2 V against 30, in accumulation at every corner (``varactor_cv``, schematic). The tank amplitude and start-up rows hold.
-- The common mode slews to within 20 mV of its final value in 2.9 ns at tt, 3.1 ns at ss_cold, 4.0 ns at ss_hot, 2.4 ns at ff_hot and 2.0 ns at sf_cold against a 2 ns budget (``startup_cm``, extracted). Start-up at mid codes is still 32.0 ns at ss_cold and 33.3 ns at ss_hot, the slowest, and after trim at most 28.9 ns.
-- The detector's offset has a sigma of 6.2 mV over ten samples at tt, about 17 mV of amplitude (first circuit). The amplitude on the ten samples after trim is 250 to 307 mV, inside 200 to 400 mV.
+- The common mode slews to within 20 mV of its final value in 2.9 ns at tt, 3.1 ns at ss_cold, 4.0 ns at ss_hot, 2.4 ns at ff_hot and 2.0 ns at sf_cold against a 2 ns budget (``startup_cm``, extracted). Start-up at mid codes is still 32.0 ns at ss_cold and 33.3 ns at ss_hot, the slowest, and after trim at most 28.8 ns.
+- The detector's offset has a sigma of 6.2 mV over ten samples at tt, about 17 mV of amplitude (first circuit). The amplitude on the ten samples after trim is 260 to 314 mV, inside 200 to 400 mV.
 - While disabled, the detector's hold nodes float up to about 1.4 V. After enable the 10 uA sinks pull them down slowly, and det minus detref comes within 3% of its value at the end of the 80 ns ``startup_cm`` run only after 60 to 78 ns (extracted, five corners). The 20 ns settling budget holds for a step in amplitude with the detector already enabled (``detector_transfer``: 4.5 to 8.2 ns), which is how the trim reads it.
 - The buffer's enable switches drop 139 mV at ss_cold against a budget of 20 mV (``buffer_gain``, schematic), because the AC-coupled outputs sit near 0.9 V and leave the switches little gate drive. The sinks keep 0.75 V of headroom and the buffer gives 199 mV into 50 fF there; the buffer swing row holds at every corner.
 
@@ -123,4 +123,4 @@ Under the buffer slip (both followers on one tank side) step 6 of the trim stopp
 
 No spare band code at 85 C and 1.9 V with MIM high
 --------------------------------------------------
-With the 399 fF pad centred on the five locked corners, ``make crossings`` trimmed the fs corner at 85 C, 1.9 V and MIM high to band code 0, 5.8 MHz high, with no code left below it; the ff, tt, ss and sf corners there took code 1. The locked corners all run the slow ends at 1.7 V, but the higher supply raises the tank's common mode and with it the varactor and pair capacitance, so 1.9 V at 85 C with MIM high is the slowest tank of all (161 MHz low at code 8). The highest code anywhere was 12, at -40 C, 1.7 V and MIM low, so the spread sat about one code too low in the bank. The pad is now 13.55 um (376 fF a side, one LSB less), and ``band_sweep`` on the extracted core puts 2.45 GHz at code 1.4 there, 1.6 in the ff corner, 6.3 at tt and 13.9 at sf_cold, leaving a spare code at each end. The crossings were run again on that pad (``doc/crossings.rst``).
+With the 399 fF pad centred on the five locked corners, ``make crossings`` trimmed the fs corner at 85 C, 1.9 V and MIM high to band code 0, 5.8 MHz high, with no code left below it; the ff, tt, ss and sf corners there took code 1. The locked corners all run the slow ends at 1.7 V, but the higher supply raises the tank's common mode and with it the varactor and pair capacitance, so 1.9 V at 85 C with MIM high is the slowest tank of all (161 MHz low at code 8). The highest code anywhere was 12, at -40 C, 1.7 V and MIM low, so the spread sat about one code too low in the bank. The pad is now 13.55 um (376 fF a side, one LSB less), and ``band_sweep`` on the extracted core puts 2.45 GHz at code 1.4 there, 1.6 in the ff corner, 6.3 at tt and 13.9 at sf_cold, leaving a spare code at each end. ``doc/crossings.rst`` still holds the crossings made with the 399 fF pad; their run on the present pad is listed as open in ``signoff/pending``.

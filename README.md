@@ -36,25 +36,44 @@ The core (`vco_core`) holds the pair, varactor, bank and tail. The coil, buffer 
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet). They are the values of one `signoff run signoff/vco.toml` in `.ci/run` on a clean clone (`build/signoff/vco/spec/values.csv`, and the trim bench's `command.log` for the codes). `signoff sim signoff/vco.toml BENCH --corner CORNER` repeats any one of them. The trim figures are after the full trim procedure at that corner.
+Every figure below comes from one `signoff run signoff/vco.toml` on this machine, which simulates the extracted core (the drawn `vco_core` with its wiring capacitance) with the coil, buffer and detector from their schematics (`build/signoff/vco/spec/values.csv`, and the trim bench's `command.log` for the codes). The tool's own table labels these rows "met on the schematic", since the buffer and detector have no layout; the core in them is extracted. That run was made before the nbias hold capacitor was redrawn from 180 fingers 5 um wide to 60 fingers 15 um wide, with the same area and length; one frequency run at tt with the capacitor lumped into a single device gave the same frequency to within 1 kHz. `signoff sim signoff/vco.toml BENCH --corner CORNER` repeats any one of them. The trim figures are after the full trim procedure at that corner.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| start-up (ns), trim bench | at most 40 | 20.5 | 35.0 | 23.6 | 26.8 |
-| trimmed error (MHz), trim bench | within 15 | -4.9 | 2.6 | 6.0 | 5.6 |
-| untrimmed error at code 8 (MHz), trim bench | printed | -1.3 | -63.2 | -79.2 | 60.3 |
-| band code, amp code after trim | | 8, 3 | 4, 3 | 3, 4 | 12, 4 |
-| tank amplitude after trim (mV peak diff.), trim bench | 200 to 400 | 315 | 301 | 324 | 317 |
-| buffer swing (mV peak diff.), trim bench | at least 100 | 203 | 202 | 194 | 196 |
-| oscillation at mid codes (MHz), osc bench | 2200 to 2700 | 2449.5 | 2387.2 | 2372.2 | 2511.6 |
-| tuning span, code 0 and 15 (MHz), tune bench | at least 50 | 140, 105 | 127, 93 | 115, 83 | 145, 117 |
-| supply current (mA), supply bench | at most 1.2 at tt | 0.69 | | | |
-| disabled current (uA), supply bench | at most 2 at ff_hot | | | | 20.45 (not met) |
-| phase noise at 1 MHz (dBc/Hz), pnoise bench, Leeson estimate | stretch, -105 | -109.1 | -111.5 | -108.5 | -108.5 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| start-up (ns), trim bench | at most 40 | 18.5 | 28.8 | 24.4 | 20.4 | 18.8 |
+| trimmed error (MHz), trim bench | within 15 | 4.6 | -2.2 | -11.7 | -7.5 | -4.8 |
+| untrimmed error at code 8 (MHz), trim bench | printed | -30.8 | -86.9 | -96.6 | 23.2 | 92.6 |
+| band code, amp code after trim |  | 6, 7 | 4, 6 | 4, 8 | 10, 8 | 14, 6 |
+| tank amplitude after trim (mV peak diff.), trim bench | 200 to 400 | 316 | 272 | 309 | 321 | 288 |
+| buffer swing (mV peak diff.), trim bench | at least 100 | 200 | 181 | 181 | 194 | 194 |
+| oscillation at mid codes (MHz), osc bench | 2200 to 2700 | 2419.9 | 2363.5 | 2354.9 | 2473.6 | 2542.4 |
+| tuning span, code 0 and 15 (MHz), tune bench | at least 50 | 140, 99 | 127, 84 | 118, 78 | 147, 110 | 153, 110 |
+| supply current (mA), supply bench | at most 1.2 at tt | 0.59 | | | | |
+| disabled current, vdd and iref pins (uA), supply bench | at most 2 at ff_hot | | | | 0.151 | |
+| phase noise at 1 MHz (dBc/Hz), pnoise bench, Leeson estimate | stretch, -105 | -109.8 | -111.5 | -109.2 | -109.1 | -111.0 |
 
-On the ten fixed-seed mismatch samples at tt of the same run, the trimmed error lies between -5.7 and -4.2 MHz and the tank amplitude between 296 and 322 mV.
+On the ten fixed-seed mismatch samples at tt of the same run, every sample trims to band code 6 and amp codes 4 to 7, the trimmed error lies between 2.6 and 4.3 MHz and the tank amplitude between 260 and 314 mV.
 
-The disabled current counts the 20 uA reference, which stays on while en is low. The vdd pin alone draws 0.34 uA at ff_hot. This row is open, as listed in `signoff/pending`.
+The crossings of process, supply, temperature and MIM corner are in `doc/crossings.rst`, and the design review of each finding in `doc/design_review.rst`. Model agreement is open until the Verilog-A model is built (`signoff/pending`).
+
+## Layout
+
+`layout/vco_core.py` draws the core (pair, varactor, bank and tail) with gdstk into `build/gds/vco_core.gds` (`make layout`); no GDS is committed. The NMOS and PMOS pairs are common-centroid quads, the varactor pair is mirrored about the tank axis, the bank is one mirrored column of unit cells a side with the fixed pads below it, the tail units are interdigitated with dummies at both ends, and the nbias capacitor and the hold switches close the strip. The tank nets run on met4 to the edge where the coil connects, and every port is labelled on metal in the top cell.
+
+![Layout of vco_core](doc/vco_core_layout.png)
+
+`signoff run signoff/core.toml` checks it alone: DRC, LVS against the core's schematic, its C-only extraction, and the core with the coil at mid codes at tt and two extreme corners. The same extraction replaces the core in every row of `signoff/vco.toml`; the coil, buffer and detector stay schematic there.
+
+## Sleep and wake
+
+While en is low the tail blocks iref and isolates the mirror diode, and nbias holds its voltage on a 12 pF MOS capacitor. At wake the reference flows into the isolated diode first, and the diode joins nbias about 15 ns later, once the iref net has discharged. The hold and the cold start come from the `nbias_hold` block bench on the schematic (`make review`), the error at wake from the `wake` block bench; `doc/design_review.rst` (round 2, rows W1 to W5) gives the figures at each corner.
+
+| Figure | Value | Run |
+|---|---|---|
+| current into nbias while asleep, ff_hot | 0.53 pA | nbias_hold, schematic |
+| droop after a 10 ms sleep, ff_hot | 0.37 mV, 0.64% of tail current | nbias_hold, schematic |
+| longest sleep for the 5% wake budget at ff_hot with 100 fF on iref | about 70 ms | from the two rows above and wake at ff_hot (0.52% at wake) |
+| cold start, first enable after power-up with nbias at 0 V, to the 1 dB band | 856 ns tt, 787 ns ff_hot | nbias_hold, schematic |
 
 ## Running it
 
