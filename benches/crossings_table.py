@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Writes doc/crossings.rst from the logs of `make crossings`: python3 benches/crossings_table.py build/crossings"""
+"""Writes doc/crossings.rst from the logs of `make crossings`:
+
+    python3 benches/crossings_table.py build/crossings [LATER_FOLDER ...]
+
+A later folder holds reruns of some crossings; for each crossing the last folder that has a
+log of it is read, and the record names every folder it read.
+"""
 import re
 import sys
 from pathlib import Path
@@ -52,11 +58,24 @@ def misses(found):
     return out
 
 
-def trim_misses(corners, folder):
+def find_log(folders, bench, corner):
+    """The log of the last folder that ran this bench at this crossing, or None."""
+    for folder in reversed(folders):
+        run = folder / "spec" / bench / corner
+        log = next((p for p in (run / "command.log", run / "run.log") if p.exists()), None)
+        if log is not None:
+            return log
+    return None
+
+
+def finished(found, bench):
+    return any(name in found for name in FIGURES[bench])
+
+
+def trim_misses(corners, folders):
     rows = []
     for corner in corners:
-        run = folder / "spec" / "trim" / corner
-        log = next((p for p in (run / "command.log", run / "run.log") if p.exists()), None)
+        log = find_log(folders, "trim", corner)
         if log is None:
             rows.append(f"- {corner}: no log")
             continue
@@ -64,18 +83,19 @@ def trim_misses(corners, folder):
         if failure:
             rows.append(f"- {corner}: trim failed: {failure}")
             continue
+        if not finished(found, "trim"):
+            rows.append(f"- {corner}: the trim printed no figure (it did not finish): {log}")
+            continue
         rows += [f"- {corner}: {text}" for text in misses(found)]
     return rows
 
 
-def table(bench, corners, folder):
+def table(bench, corners, folders):
     names = FIGURES[bench]
     rows = [".. list-table:: " + bench, "   :header-rows: 1", "", "   * - corner"]
     rows += [f"     - {name}" for name in names]
     for corner in corners:
-        run = folder / "spec" / bench / corner
-        logs = [run / "command.log", run / "run.log"]
-        log = next((path for path in logs if path.exists()), None)
+        log = find_log(folders, bench, corner)
         rows.append(f"   * - {corner}")
         if log is None:
             rows += ["     - no log"] + ["     -"] * (len(names) - 1)
@@ -84,12 +104,17 @@ def table(bench, corners, folder):
         if failure:
             rows += [f"     - failed: {failure}"] + ["     -"] * (len(names) - 1)
             continue
+        if not finished(found, bench):
+            rows += ["     - did not finish"] + ["     -"] * (len(names) - 1)
+            continue
         rows += [f"     - {found.get(name, 'missing')}" for name in names]
     return rows
 
 
 def main():
-    folder = Path(sys.argv[1])
+    folders = [Path(arg) for arg in sys.argv[1:]]
+    if not folders:
+        sys.exit("usage: crossings_table.py FOLDER [LATER_FOLDER ...]")
     crossings = Path(__file__).with_name("crossings.toml").read_text()
     corners = re.findall(r'^name = "(x_[^"]*)"', crossings, re.M)
     out = ["Crossings", "=========", "",
@@ -101,15 +126,21 @@ def main():
            "wiring capacitance, buffer and detector from their schematics); the block benches load their",
            "block alone from its schematic.",
            "A figure that a run did not print is written as missing, and a trim that stopped names its step.",
+           "",
+           "Folders read, a later one taking a crossing's place where it ran it: "
+           + ", ".join(f"``{folder}``" for folder in folders) + "."
+           + (" A later folder holds the crossings whose first run printed no figure, run again alone by"
+              " ``signoff sim benches/blocks.toml BENCH --corner CROSSINGS -j 6 --out FOLDER``."
+              if len(folders) > 1 else ""),
            ""]
-    found = trim_misses(corners, folder)
+    found = trim_misses(corners, folders)
     out += ["Trim outside its limits", "-----------------------", "",
             "The trim's figures checked here against the specification's limits and the plan's code",
             "ranges (a spare band code at each end, the amp code within 2 to 13).", ""]
     out += (found or ["None: every crossing's trim is inside them."]) + [""]
     out += ["Figures", "-------", ""]
     for bench in FIGURES:
-        out += table(bench, corners, folder) + [""]
+        out += table(bench, corners, folders) + [""]
     print("\n".join(out))
 
 

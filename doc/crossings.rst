@@ -10,13 +10,15 @@ wiring capacitance, buffer and detector from their schematics); the block benche
 block alone from its schematic.
 A figure that a run did not print is written as missing, and a trim that stopped names its step.
 
+Folders read, a later one taking a crossing's place where it ran it: ``build/crossings``, ``build/crossings_tt``. A later folder holds the crossings whose first run printed no figure, run again alone by ``signoff sim benches/blocks.toml BENCH --corner CROSSINGS -j 6 --out FOLDER``.
+
 Trim outside its limits
 -----------------------
 
 The trim's figures checked here against the specification's limits and the plan's code
 ranges (a spare band code at each end, the amp code within 2 to 13).
 
-- x_fs_hot_1v9_high: band_code = 0 (band code 1 to 14)
+None: every crossing's trim is inside them.
 
 Figures
 -------
@@ -672,15 +674,15 @@ Figures
      - 203.515
      - 975.364
    * - x_tt_cold_1v9_high
-     - 0.692546
-     - 207.936
+     - 0.692551
+     - 207.937
      - 974.265
    * - x_tt_hot_1v7_low
      - 0.608576
      - 182.704
      - 841.763
    * - x_tt_hot_1v7_high
-     - 0.623185
+     - 0.623184
      - 187.113
      - 840.419
    * - x_tt_hot_1v9_low
@@ -704,8 +706,8 @@ Figures
      - 200.908
      - 934.443
    * - x_ss_cold_1v9_high
-     - 0.68316
-     - 205.112
+     - 0.683157
+     - 205.111
      - 933.335
    * - x_ss_hot_1v7_low
      - 0.588309
@@ -718,7 +720,7 @@ Figures
    * - x_ss_hot_1v9_low
      - 0.605345
      - 181.732
-     - 986.549
+     - 986.548
    * - x_ss_hot_1v9_high
      - 0.619323
      - 185.953
@@ -732,11 +734,11 @@ Figures
      - 201.547
      - 831.466
    * - x_ff_cold_1v9_low
-     - 0.670492
+     - 0.670491
      - 201.292
      - 1017.44
    * - x_ff_cold_1v9_high
-     - 0.685944
+     - 0.685945
      - 205.959
      - 1016.25
    * - x_ff_hot_1v7_low
@@ -748,8 +750,8 @@ Figures
      - 188.528
      - 872.441
    * - x_ff_hot_1v9_low
-     - 0.623947
-     - 187.322
+     - 0.623949
+     - 187.323
      - 1059.03
    * - x_ff_hot_1v9_high
      - 0.639633
@@ -793,10 +795,10 @@ Figures
      - 760.947
    * - x_fs_cold_1v7_high
      - 0.63754
-     - 191.417
+     - 191.418
      - 760.194
    * - x_fs_cold_1v9_low
-     - 0.659048
+     - 0.659047
      - 197.849
      - 937.321
    * - x_fs_cold_1v9_high
@@ -959,323 +961,323 @@ Figures
      - buf_mv
      - startup_ns
    * - x_tt_cold_1v7_low
-     - 62.4075
-     - -0.758164
-     - 12
+     - 83.67
+     - 4.05234
+     - 13
      - 6
-     - 293.112
-     - 191.41
-     - 17.4376
+     - 295.118
+     - 192.354
+     - 17.1968
    * - x_tt_cold_1v7_high
-     - -110.97
-     - -5.49937
-     - 3
-     - 6
-     - 289.182
-     - 193.709
-     - 18.3429
-   * - x_tt_cold_1v9_low
-     - 21.1923
-     - -0.759399
-     - 9
-     - 5
-     - 285.382
-     - 191.206
-     - 15.9836
-   * - x_tt_cold_1v9_high
-     - -146.437
-     - -3.23493
-     - 1
-     - 5
-     - 280.354
-     - 192.714
-     - 17.0152
-   * - x_tt_hot_1v7_low
-     - 45.4901
-     - 0.340723
-     - 11
-     - 8
-     - 313.056
-     - 184.725
-     - 22.6736
-   * - x_tt_hot_1v7_high
-     - -123.872
-     - 3.55189
-     - 2
-     - 8
-     - 321.549
-     - 193.523
-     - 23.2194
-   * - x_tt_hot_1v9_low
-     - 8.22102
-     - 6.42262
-     - 8
-     - 7
-     - 303.779
-     - 184.351
-     - 22.712
-   * - x_tt_hot_1v9_high
-     - -156.39
-     - -10.9541
-     - 1
-     - 7
-     - 299.542
-     - 187.235
-     - 24.5273
-   * - x_ss_cold_1v7_low
-     - 67.9375
-     - 3.13226
-     - 12
-     - 6
-     - 275.988
-     - 179.048
-     - 27.1853
-   * - x_ss_cold_1v7_high
-     - -109.212
-     - -4.02202
-     - 3
-     - 6
-     - 271.866
-     - 180.874
-     - 28.9257
-   * - x_ss_cold_1v9_low
-     - 26.8792
-     - 5.88579
-     - 9
-     - 5
-     - 280.388
-     - 185.926
-     - 16.9433
-   * - x_ss_cold_1v9_high
-     - -141.709
-     - 1.3995
-     - 1
-     - 5
-     - 275.752
-     - 187.524
-     - 18.1318
-   * - x_ss_hot_1v7_low
-     - 53.4182
-     - -6.25666
-     - 12
-     - 8
-     - 306.259
-     - 175.666
-     - 23.3226
-   * - x_ss_hot_1v7_high
-     - -118.313
-     - 9.16542
-     - 2
-     - 8
-     - 323.114
-     - 187.717
-     - 23.1255
-   * - x_ss_hot_1v9_low
-     - 15.3852
-     - 0.315458
-     - 9
-     - 8
-     - 328.984
-     - 191.531
-     - 19.9745
-   * - x_ss_hot_1v9_high
-     - -150.179
-     - -5.59996
-     - 1
-     - 7
-     - 302.876
-     - 183.375
-     - 23.9598
-   * - x_ff_cold_1v7_low
-     - 56.86
-     - -6.6814
-     - 12
-     - 5
-     - 279.421
-     - 181.652
-     - 15.8494
-   * - x_ff_cold_1v7_high
-     - -113.551
-     - -8.78741
-     - 3
-     - 5
-     - 274.945
-     - 183.666
-     - 16.6039
-   * - x_ff_cold_1v9_low
-     - 19.1359
-     - -4.69369
-     - 9
+     - -89.0435
+     - -3.93073
      - 4
-     - 268.348
-     - 179.066
-     - 15.6399
-   * - x_ff_cold_1v9_high
-     - -147.198
-     - -3.15991
-     - 1
+     - 6
+     - 289.433
+     - 193.806
+     - 18.2683
+   * - x_tt_cold_1v9_low
+     - 41.8358
+     - 4.10867
+     - 10
      - 5
-     - 289.005
-     - 195.737
-     - 14.4999
+     - 287.662
+     - 192.377
+     - 15.773
+   * - x_tt_cold_1v9_high
+     - -125.29
+     - -1.66808
+     - 2
+     - 5
+     - 281.082
+     - 193.096
+     - 16.8943
+   * - x_tt_hot_1v7_low
+     - 66.1951
+     - 5.14955
+     - 12
+     - 8
+     - 314.63
+     - 185.339
+     - 22.4287
+   * - x_tt_hot_1v7_high
+     - -102.397
+     - 5.19201
+     - 3
+     - 8
+     - 320.284
+     - 192.833
+     - 23.1288
+   * - x_tt_hot_1v9_low
+     - 28.3669
+     - -3.66222
+     - 10
+     - 7
+     - 298.804
+     - 182.061
+     - 23.104
+   * - x_tt_hot_1v9_high
+     - -135.552
+     - -9.4154
+     - 2
+     - 7
+     - 298.89
+     - 186.825
+     - 24.4435
+   * - x_ss_cold_1v7_low
+     - 89.5761
+     - -6.62718
+     - 14
+     - 6
+     - 272.178
+     - 177.151
+     - 27.7605
+   * - x_ss_cold_1v7_high
+     - -86.8897
+     - -2.22578
+     - 4
+     - 6
+     - 271.812
+     - 180.791
+     - 28.8515
+   * - x_ss_cold_1v9_low
+     - 47.6124
+     - -3.86539
+     - 11
+     - 5
+     - 277.864
+     - 184.72
+     - 17.081
+   * - x_ss_cold_1v9_high
+     - -120.504
+     - 3.18244
+     - 2
+     - 5
+     - 276.266
+     - 187.765
+     - 18.0047
+   * - x_ss_hot_1v7_low
+     - 74.3806
+     - -1.29293
+     - 13
+     - 8
+     - 307.573
+     - 176.131
+     - 22.9916
+   * - x_ss_hot_1v7_high
+     - -96.6101
+     - -11.7306
+     - 4
+     - 8
+     - 308.732
+     - 181.392
+     - 24.4154
+   * - x_ss_hot_1v9_low
+     - 35.6372
+     - 4.00591
+     - 10
+     - 7
+     - 301.017
+     - 177.741
+     - 22.4966
+   * - x_ss_hot_1v9_high
+     - -129.274
+     - -3.82278
+     - 2
+     - 7
+     - 301.893
+     - 182.809
+     - 23.895
+   * - x_ff_cold_1v7_low
+     - 77.8471
+     - -2.1556
+     - 13
+     - 5
+     - 281.612
+     - 182.753
+     - 15.6238
+   * - x_ff_cold_1v7_high
+     - -91.963
+     - -7.48885
+     - 4
+     - 5
+     - 275.683
+     - 184.057
+     - 16.5265
+   * - x_ff_cold_1v9_low
+     - 39.6505
+     - -0.03174
+     - 10
+     - 4
+     - 270.847
+     - 180.421
+     - 15.4267
+   * - x_ff_cold_1v9_high
+     - -126.129
+     - -1.8135
+     - 2
+     - 5
+     - 290.255
+     - 196.418
+     - 14.3887
    * - x_ff_hot_1v7_low
-     - 37.1945
-     - 6.65646
+     - 57.7055
+     - -3.58261
+     - 12
+     - 8
+     - 306.043
+     - 182.299
+     - 22.7708
+   * - x_ff_hot_1v7_high
+     - -108.945
+     - -1.01262
+     - 3
+     - 8
+     - 311.793
+     - 190.042
+     - 23.2152
+   * - x_ff_hot_1v9_low
+     - 23.2332
+     - -7.45856
      - 10
      - 8
-     - 311.606
-     - 184.774
-     - 22.2813
-   * - x_ff_hot_1v7_high
-     - -130.227
-     - -2.37458
-     - 2
-     - 8
-     - 312.914
-     - 190.682
-     - 23.3057
-   * - x_ff_hot_1v9_low
-     - 3.20762
-     - 2.95817
-     - 8
-     - 8
-     - 325.891
-     - 195.938
-     - 20.119
+     - 320.952
+     - 193.791
+     - 20.4346
    * - x_ff_hot_1v9_high
-     - -160.335
-     - -12.251
-     - 1
+     - -139.569
+     - -10.9634
+     - 2
      - 8
-     - 321.797
-     - 199.485
-     - 21.4569
+     - 321.223
+     - 199.03
+     - 21.389
    * - x_sf_cold_1v7_low
-     - 71.1932
-     - 5.86816
-     - 12
+     - 92.6424
+     - -4.75381
+     - 14
      - 6
-     - 291.237
-     - 195.562
-     - 18.5827
+     - 287.778
+     - 193.838
+     - 18.8274
    * - x_sf_cold_1v7_high
-     - -103.493
-     - 4.84814
-     - 3
+     - -81.3089
+     - 6.03711
+     - 4
      - 6
-     - 289.775
-     - 199.287
-     - 19.3595
+     - 289.878
+     - 199.307
+     - 19.3041
    * - x_sf_cold_1v9_low
-     - 28.1453
-     - 5.72307
-     - 9
-     - 5
-     - 286.578
-     - 196.524
-     - 16.3406
-   * - x_sf_cold_1v9_high
-     - -140.033
-     - 6.80627
-     - 1
-     - 5
-     - 283.131
-     - 198.917
-     - 17.1976
-   * - x_sf_hot_1v7_low
-     - 53.2412
-     - 6.81342
+     - 48.9121
+     - -4.95312
      - 11
+     - 5
+     - 284.028
+     - 195.263
+     - 16.4876
+   * - x_sf_cold_1v9_high
+     - -118.743
+     - 8.00068
+     - 2
+     - 5
+     - 283.741
+     - 199.25
+     - 17.0893
+   * - x_sf_hot_1v7_low
+     - 74.1041
+     - -3.62448
+     - 13
      - 8
-     - 317.579
-     - 193.382
-     - 22.711
+     - 311.695
+     - 190.674
+     - 23.2223
    * - x_sf_hot_1v7_high
-     - -116.975
-     - -9.45673
+     - -95.3168
+     - -8.23234
+     - 4
+     - 8
+     - 314.242
+     - 196.998
+     - 24.2233
+   * - x_sf_hot_1v9_low
+     - 34.5913
+     - 1.68087
+     - 10
+     - 7
+     - 303.204
+     - 190.028
+     - 23.171
+   * - x_sf_hot_1v9_high
+     - -129.813
+     - -0.642622
+     - 2
+     - 7
+     - 305.314
+     - 196.026
+     - 24.1637
+   * - x_fs_cold_1v7_low
+     - 71.7556
+     - -3.35161
+     - 13
+     - 9
+     - 277.788
+     - 167.016
+     - 17.5831
+   * - x_fs_cold_1v7_high
+     - -100.108
+     - 8.18664
+     - 3
+     - 9
+     - 277.173
+     - 170.068
+     - 18.3695
+   * - x_fs_cold_1v9_low
+     - 36.1111
+     - -0.79447
+     - 10
+     - 5
+     - 286.4
+     - 186.763
+     - 15.4936
+   * - x_fs_cold_1v9_high
+     - -130.636
+     - -9.65592
+     - 2
+     - 5
+     - 278.487
+     - 186.828
+     - 16.7089
+   * - x_fs_hot_1v7_low
+     - 59.5495
+     - -0.00068991
+     - 12
+     - 8
+     - 309.715
+     - 176.66
+     - 22.2344
+   * - x_fs_hot_1v7_high
+     - -108.407
+     - -3.31984
      - 3
      - 8
-     - 315.54
-     - 197.728
-     - 24.1936
-   * - x_sf_hot_1v9_low
-     - 14.3169
-     - -2.83877
-     - 9
-     - 7
-     - 301.34
-     - 189.167
-     - 23.4927
-   * - x_sf_hot_1v9_high
-     - -150.783
-     - -1.81167
-     - 1
-     - 7
-     - 306.086
-     - 196.499
-     - 24.2253
-   * - x_fs_cold_1v7_low
-     - 50.6719
-     - 6.11092
-     - 11
-     - 9
-     - 280.671
-     - 168.121
-     - 17.3933
-   * - x_fs_cold_1v7_high
-     - -121.823
-     - 6.24241
-     - 2
-     - 9
-     - 276.846
-     - 169.978
-     - 18.5298
-   * - x_fs_cold_1v9_low
-     - 15.5721
-     - -5.90459
-     - 9
-     - 5
-     - 284.062
-     - 185.612
-     - 15.7105
-   * - x_fs_cold_1v9_high
-     - -151.667
-     - -11.5532
-     - 1
-     - 5
-     - 277.657
-     - 186.415
-     - 16.8457
-   * - x_fs_hot_1v7_low
-     - 38.9779
-     - -5.05469
-     - 11
-     - 8
-     - 308.091
-     - 176.037
-     - 22.492
-   * - x_fs_hot_1v7_high
-     - -129.73
-     - -5.30018
-     - 2
-     - 8
-     - 314.629
-     - 183.686
-     - 23.3115
+     - 313.468
+     - 183.054
+     - 23.2062
    * - x_fs_hot_1v9_low
-     - 3.32285
-     - 3.07547
-     - 8
-     - 8
-     - 329.009
-     - 190.788
-     - 19.6453
+     - 23.3595
+     - 6.77457
+     - 9
+     - 7
+     - 300.926
+     - 177.052
+     - 22.0653
    * - x_fs_hot_1v9_high
-     - -160.911
-     - 5.77261
-     - 0
+     - -140.183
+     - 7.69198
+     - 1
      - 8
-     - 335.191
-     - 198.406
-     - 20.4001
+     - 334.548
+     - 198.009
+     - 20.2659
 

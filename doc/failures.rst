@@ -123,4 +123,4 @@ Under the buffer slip (both followers on one tank side) step 6 of the trim stopp
 
 No spare band code at 85 C and 1.9 V with MIM high
 --------------------------------------------------
-With the 399 fF pad centred on the five locked corners, ``make crossings`` trimmed the fs corner at 85 C, 1.9 V and MIM high to band code 0, 5.8 MHz high, with no code left below it; the ff, tt, ss and sf corners there took code 1. The locked corners all run the slow ends at 1.7 V, but the higher supply raises the tank's common mode and with it the varactor and pair capacitance, so 1.9 V at 85 C with MIM high is the slowest tank of all (161 MHz low at code 8). The highest code anywhere was 12, at -40 C, 1.7 V and MIM low, so the spread sat about one code too low in the bank. The pad is now 13.55 um (376 fF a side, one LSB less), and ``band_sweep`` on the extracted core puts 2.45 GHz at code 1.4 there, 1.6 in the ff corner, 6.3 at tt and 13.9 at sf_cold, leaving a spare code at each end. ``doc/crossings.rst`` still holds the crossings made with the 399 fF pad; their run on the present pad is listed as open in ``signoff/pending``.
+With the 399 fF pad centred on the five locked corners, ``make crossings`` trimmed the fs corner at 85 C, 1.9 V and MIM high to band code 0, 5.8 MHz high, with no code left below it; the ff, tt, ss and sf corners there took code 1. The locked corners all run the slow ends at 1.7 V, but the higher supply raises the tank's common mode and with it the varactor and pair capacitance, so 1.9 V at 85 C with MIM high is the slowest tank of all (161 MHz low at code 8). The highest code anywhere was 12, at -40 C, 1.7 V and MIM low, so the spread sat about one code too low in the bank. The pad is now 13.55 um (376 fF a side, one LSB less), and ``band_sweep`` on the extracted core puts 2.45 GHz at code 1.4 there, 1.6 in the ff corner, 6.3 at tt and 13.9 at sf_cold, leaving a spare code at each end. On the present pad ``make crossings`` trimmed all 40 crossings to band codes 1 (fs, 85 C, 1.9 V, MIM high) to 14 (ss and sf, -40 C, 1.7 V, MIM low), so a spare code is left at each end (``doc/crossings.rst``, extracted core). Six tt trims of that run timed out while another job shared the cores and were run again alone.
