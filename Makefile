@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = benches/blocks.toml
 
-.PHONY: all typical test pytest signoff layout layout-png gmid block review crossings clean
+.PHONY: all typical test pytest signoff layout layout-png gmid block review crossings model model-records clean
 
 all: typical
 
@@ -68,6 +68,21 @@ CROSSING_BENCHES = pair_stack varactor_cv bank_steps tail_ratio buffer_gain dete
 crossings:
 	signoff sim $(BLOCKS) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
 	$(PYTHON) benches/crossings_table.py build/crossings > doc/crossings.rst
+
+# VERILOG-A MODEL
+# The model bench fits the core at each corner into its run folder, which the records and
+# python -m mysid trim --model read.
+MODEL_CORNERS = tt ss_cold ss_hot ff_hot sf_cold
+
+model:
+	signoff sim signoff/vco.toml model --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ,) -j 2 --out build/model
+
+# Tuning curves, amplitude against amp code, start-up envelope and the trim, on the model at
+# every corner, then the side-by-side speed run and doc/model_records.rst with its plots.
+model-records: model
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P 5 -I{} $(PYTHON) benches/model_records.py {}
+	$(PYTHON) benches/model_records.py --speed tt
+	$(PYTHON) benches/model_records.py --write $(MODEL_CORNERS)
 
 clean:
 	rm -rf build

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Writes doc/crossings.rst from the logs of `make crossings`:
 
-    python3 benches/crossings_table.py build/crossings [LATER_FOLDER ...]
+    python3 benches/crossings_table.py build/crossings [LATER_FOLDER[=REASON] ...]
 
 A later folder holds reruns of some crossings; for each crossing the last folder that has a
-log of it is read, and the record names every folder it read.
+log of it is read, and the record names every folder it read with the reason given for it.
 """
 import re
 import sys
@@ -112,9 +112,11 @@ def table(bench, corners, folders):
 
 
 def main():
-    folders = [Path(arg) for arg in sys.argv[1:]]
+    given = [argument.partition("=") for argument in sys.argv[1:]]
+    folders = [Path(folder) for folder, _, _ in given]
+    reasons = [f"``{folder}`` holds {reason}." for folder, _, reason in given[1:] if reason]
     if not folders:
-        sys.exit("usage: crossings_table.py FOLDER [LATER_FOLDER ...]")
+        sys.exit("usage: crossings_table.py FOLDER [LATER_FOLDER[=REASON] ...]")
     crossings = Path(__file__).with_name("crossings.toml").read_text()
     corners = re.findall(r'^name = "(x_[^"]*)"', crossings, re.M)
     out = ["Crossings", "=========", "",
@@ -129,8 +131,8 @@ def main():
            "",
            "Folders read, a later one taking a crossing's place where it ran it: "
            + ", ".join(f"``{folder}``" for folder in folders) + "."
-           + (" A later folder holds the crossings whose first run printed no figure, run again alone by"
-              " ``signoff sim benches/blocks.toml BENCH --corner CROSSINGS -j 6 --out FOLDER``."
+           + (" A later folder holds crossings run again alone by"
+              " ``signoff sim benches/blocks.toml BENCH --corner CROSSINGS -j 6 --out FOLDER``. " + " ".join(reasons)
               if len(folders) > 1 else ""),
            ""]
     found = trim_misses(corners, folders)

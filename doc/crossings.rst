@@ -10,7 +10,7 @@ wiring capacitance, buffer and detector from their schematics); the block benche
 block alone from its schematic.
 A figure that a run did not print is written as missing, and a trim that stopped names its step.
 
-Folders read, a later one taking a crossing's place where it ran it: ``build/crossings``, ``build/crossings_tt``. A later folder holds the crossings whose first run printed no figure, run again alone by ``signoff sim benches/blocks.toml BENCH --corner CROSSINGS -j 6 --out FOLDER``.
+Folders read, a later one taking a crossing's place where it ran it: ``build/crossings``, ``build/crossings_tt``, ``build/crossings_bias``. A later folder holds crossings run again alone by ``signoff sim benches/blocks.toml BENCH --corner CROSSINGS -j 6 --out FOLDER``. ``build/crossings_tt`` holds the six tt trims whose first run timed out while another job shared the cores. ``build/crossings_bias`` holds detector_transfer and tail_ratio after their bench mirror was given the 6 um fingers of the product.
 
 Trim outside its limits
 -----------------------
@@ -829,125 +829,125 @@ Figures
      - det_a300_mv
      - settle_ns
    * - x_tt_cold_1v7_low
-     - 76.2801
-     - 4.54357
+     - 79.268
+     - 7.82271
    * - x_tt_cold_1v7_high
-     - 76.2884
-     - 5.37776
+     - 79.2772
+     - 9.86138
    * - x_tt_cold_1v9_low
-     - 76.3002
-     - 4.35611
+     - 79.3546
+     - 7.81866
    * - x_tt_cold_1v9_high
-     - 76.3086
-     - 5.37461
+     - 79.3638
+     - 9.8538
    * - x_tt_hot_1v7_low
-     - 65.4656
-     - 6.5903
+     - 67.2026
+     - 11.4932
    * - x_tt_hot_1v7_high
-     - 65.4689
-     - 8.02803
+     - 67.1954
+     - 14.3577
    * - x_tt_hot_1v9_low
-     - 65.4812
-     - 6.39586
+     - 67.2606
+     - 11.4863
    * - x_tt_hot_1v9_high
-     - 65.4844
-     - 8.0221
+     - 67.254
+     - 14.3518
    * - x_ss_cold_1v7_low
-     - 75.9773
-     - 4.55694
+     - 79.1856
+     - 8.0273
    * - x_ss_cold_1v7_high
-     - 75.9856
-     - 5.57784
+     - 79.1947
+     - 10.0705
    * - x_ss_cold_1v9_low
-     - 75.9549
-     - 4.55389
+     - 79.2591
+     - 8.02296
    * - x_ss_cold_1v9_high
-     - 75.9631
-     - 5.57315
+     - 79.2682
+     - 10.0653
    * - x_ss_hot_1v7_low
-     - 65.0576
-     - 6.60092
+     - 66.9675
+     - 11.8891
    * - x_ss_hot_1v7_high
-     - 65.0609
-     - 8.23176
+     - 66.9577
+     - 14.7641
    * - x_ss_hot_1v9_low
-     - 65.0107
-     - 6.59691
+     - 66.9841
+     - 11.6996
    * - x_ss_hot_1v9_high
-     - 65.0139
-     - 8.22461
+     - 66.9751
+     - 14.7573
    * - x_ff_cold_1v7_low
-     - 76.3115
-     - 4.35067
+     - 79.0776
+     - 7.61533
    * - x_ff_cold_1v7_high
-     - 76.3201
-     - 5.3635
+     - 79.0866
+     - 9.4619
    * - x_ff_cold_1v9_low
-     - 76.4022
-     - 4.34746
+     - 79.2063
+     - 7.60743
    * - x_ff_cold_1v9_high
-     - 76.4107
-     - 5.17355
+     - 79.2154
+     - 9.45696
    * - x_ff_hot_1v7_low
-     - 65.6145
-     - 6.38973
+     - 67.1774
+     - 11.0905
    * - x_ff_hot_1v7_high
-     - 65.618
-     - 7.82394
+     - 67.1726
+     - 13.9496
    * - x_ff_hot_1v9_low
-     - 65.7095
-     - 6.38284
+     - 67.2957
+     - 11.0847
    * - x_ff_hot_1v9_high
-     - 65.7129
-     - 7.81778
+     - 67.2915
+     - 13.9424
    * - x_sf_cold_1v7_low
-     - 76.5563
-     - 4.54931
+     - 79.478
+     - 7.62502
    * - x_sf_cold_1v7_high
-     - 76.5649
-     - 5.56516
+     - 79.4873
+     - 9.66266
    * - x_sf_cold_1v9_low
-     - 76.5799
-     - 4.54197
+     - 79.5589
+     - 7.62283
    * - x_sf_cold_1v9_high
-     - 76.5885
-     - 5.37764
+     - 79.5682
+     - 9.6591
    * - x_sf_hot_1v7_low
-     - 65.6806
-     - 6.59201
+     - 67.393
+     - 11.2903
    * - x_sf_hot_1v7_high
-     - 65.684
-     - 8.02971
+     - 67.3873
+     - 14.1523
    * - x_sf_hot_1v9_low
-     - 65.6993
-     - 6.58437
+     - 67.4478
+     - 11.2854
    * - x_sf_hot_1v9_high
-     - 65.7026
-     - 8.0253
+     - 67.4425
+     - 14.1473
    * - x_fs_cold_1v7_low
-     - 75.9614
-     - 4.35709
+     - 79.0165
+     - 8.01819
    * - x_fs_cold_1v7_high
-     - 75.9697
-     - 5.37615
+     - 79.0254
+     - 10.0591
    * - x_fs_cold_1v9_low
-     - 75.9765
-     - 4.35457
+     - 79.1085
+     - 7.82844
    * - x_fs_cold_1v9_high
-     - 75.9848
-     - 5.37196
+     - 79.1176
+     - 9.86875
    * - x_fs_hot_1v7_low
-     - 65.2135
-     - 6.58962
+     - 66.9774
+     - 11.6975
    * - x_fs_hot_1v7_high
-     - 65.2168
-     - 8.02721
+     - 66.9684
+     - 14.7529
    * - x_fs_hot_1v9_low
-     - 65.2255
-     - 6.39478
+     - 67.0391
+     - 11.6877
    * - x_fs_hot_1v9_high
-     - 65.2287
-     - 8.01893
+     - 67.031
+     - 14.5574
 
 .. list-table:: trim
    :header-rows: 1

@@ -61,9 +61,9 @@ Review of the plan
    * - R8
      - The model's capacitance from schematic blocks disagrees with the extracted core.
      - misses model_agreement
-     - The model bench drives the core as simulated, extracted once drawn.
-     - the model_agreement row
-     - Not built yet, listed in ``signoff/pending``.
+     - The model bench drives the extracted core with a 2.45 GHz sine across the tank at each band code, five vtune values and three amplitudes, and fits the model to the admittance at the fundamental. The buffer and detector load both sides as transistors.
+     - the model_agreement row at tt (``signoff sim signoff/vco.toml model --corner tt``, extracted core against the model)
+     - Largest error 0.19% at band code 0, 0.04% at band code 8. Met.
 
 Second review
 -------------

@@ -124,3 +124,19 @@ Under the buffer slip (both followers on one tank side) step 6 of the trim stopp
 No spare band code at 85 C and 1.9 V with MIM high
 --------------------------------------------------
 With the 399 fF pad centred on the five locked corners, ``make crossings`` trimmed the fs corner at 85 C, 1.9 V and MIM high to band code 0, 5.8 MHz high, with no code left below it; the ff, tt, ss and sf corners there took code 1. The locked corners all run the slow ends at 1.7 V, but the higher supply raises the tank's common mode and with it the varactor and pair capacitance, so 1.9 V at 85 C with MIM high is the slowest tank of all (161 MHz low at code 8). The highest code anywhere was 12, at -40 C, 1.7 V and MIM low, so the spread sat about one code too low in the bank. The pad is now 13.55 um (376 fF a side, one LSB less), and ``band_sweep`` on the extracted core puts 2.45 GHz at code 1.4 there, 1.6 in the ff corner, 6.3 at tt and 13.9 at sf_cold, leaving a spare code at each end. On the present pad ``make crossings`` trimmed all 40 crossings to band codes 1 (fs, 85 C, 1.9 V, MIM high) to 14 (ss and sf, -40 C, 1.7 V, MIM low), so a spare code is left at each end (``doc/crossings.rst``, extracted core). Six tt trims of that run timed out while another job shared the cores and were run again alone.
+
+Detector bench at twice its sink current
+----------------------------------------
+When every nbias finger became 6 / 0.5, the mirror diode in ``detector_transfer`` kept its four 3 um fingers, so the bench ran the detector's 6 um sinks at 10 uA instead of 5 uA, and ``tail_ratio`` loaded nbias with 3 um stand-ins for the buffer and detector sinks. Both benches now use the product's 6 um fingers. At tt the detector reads 72.8 mV at 300 mV with a slope of 0.362, against 70.5 mV and 0.356 with the wrong mirror. The trim's constants (72.84 mV and 0.3623) match the corrected bench, so they stand, and the whole-circuit benches never used the bench mirror. Over the 40 crossings the corrected bench settles in 7.6 to 14.8 ns after a step in amplitude (4.3 to 8.2 ns before) and the tail droop is unchanged at 8.1 to 8.6% (``doc/crossings.rst``, schematic blocks).
+
+Model drive that pinned the common mode
+---------------------------------------
+The first model fit drove each tank side from its own grounded sine source about the enabled DC level. That pinned the tank's common mode, so the PMOS pair drew current that the tail could not supply, and the extracted core showed -3.7 mS a side at 300 mV peak differential, more than a current-limited pair can give and far more than the coil's 2.5 mS of loss. The limiting could not be fitted (the bench stopped with "beyond the pair's limiting"). The bench now drives one floating source across the tank, so the common mode is the core's own, and reads -2.66 mS a side at 300 mV at tt, close to the coil's loss plus the buffer and detector loads.
+
+Pair limiting past the tail current
+-----------------------------------
+With the pair's limit set to the tail current, the two drive amplitudes (20 and 300 mV) gave a negative loss of -0.61 mS a side, because the complementary pair's differential current at the fundamental passes 4/pi of the tail once the common mode moves. The fit now reads a third amplitude (450 mV) and fits the limiting current as well: 337 uA, 1.20 times the tail at amp code 8, over 174 mV at tt, with -0.27 mS a side left as a linear term (``g_fixed``). OpenVAF then stopped on the parameter's lower bound of zero, which was removed. The model's amplitude at mid codes is 338 mV against 328 mV on the transistors (model bench at tt).
+
+Model bench over its time limit
+-------------------------------
+Run in one process, the 22 drives, 16 whole-circuit frequency runs and two start-up runs on the extracted core took about 25 minutes at tt, over the bench's 20 minutes. The bench now shares them among six processes, each with its own ngspice, and takes 5 min 9 s at tt with the machine otherwise idle. The 16 frequency runs take 552 s on the transistors and 13 s on the model.

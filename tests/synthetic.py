@@ -60,3 +60,25 @@ class SyntheticVco:
         tank = envelope * numpy.sin(2 * math.pi * self.frequency(band) * time)
         detector = numpy.full_like(time, self.detector(self.amplitude(amp)))
         return trim.Record(time, tank, 0.7 * tank, detector, enable_time)
+
+
+class BrokenVco(SyntheticVco):
+    """Its simulation fails with the given error whenever it runs at one band code."""
+
+    def __init__(self, band, error, **settings):
+        super().__init__(**settings)
+        self.broken_band = band
+        self.error = error
+
+    def oscillate(self, band, amp, settle=False):
+        if band == self.broken_band:
+            self.calls.append(("oscillate", band, amp))
+            raise self.error
+        return super().oscillate(band, amp, settle)
+
+
+class PinnedVco(SyntheticVco):
+    """A detector that reads above its range at every amp code."""
+
+    def detector(self, amplitude):
+        return trim.DETECTOR_RANGE[1] + 0.5

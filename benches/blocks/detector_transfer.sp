@@ -8,10 +8,10 @@ Vdd vdd 0 {vdd}
 Vref_supply ref_supply 0 {vdd}
 Iref ref_supply nbias 20u
 Rref ref_supply nbias 10Meg
-XD1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XD2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XD3 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XD4 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XD2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XD3 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XD4 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Ven en_drive 0 {vdd}
 Ren en_drive en 100
 

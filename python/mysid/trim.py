@@ -118,9 +118,23 @@ def neighbours(code):
     return [one for one in (code - 1, code, code + 1) if one in CODES]
 
 
-def trim(circuit):
-    """Run steps 1 to 6 against a circuit that has oscillate(band, amp) and start(band, amp)."""
+def describe(reading):
+    """A detector reading in words, with the amplitude it stands for when it is in range."""
+    low, high = DETECTOR_RANGE
+    if reading > high:
+        return f"detector {reading * 1e3:.1f} mV, above range"
+    if low <= reading:
+        return f"detector {reading * 1e3:.1f} mV, {amplitude_from_detector(reading) * 1e3:.0f} mV amplitude"
+    return f"detector {reading * 1e3:.1f} mV, below range"
+
+
+def trim(circuit, report=None):
+    """Run steps 1 to 6 against a circuit that has oscillate(band, amp) and start(band, amp).
+
+    report(step, text), when given, is called after each run and each choice of codes.
+    """
     measured = {}
+    say = report or (lambda step, text: None)
 
     def frequency_at(step, band, amp):
         key = (band, amp)
@@ -130,6 +144,7 @@ def trim(circuit):
                 measured[key] = measure.finite("frequency", measure.frequency(record.time, record.tank))
             except (MeasurementError, SimulationError) as error:
                 raise TrimError(step, f"band {band}, amp {amp}: {error}") from error
+            say(step, f"band {band}, amp {amp}: {measured[key] / 1e6:.2f} MHz")
         return measured[key]
 
     def reading_at(step, band, amp):
@@ -137,10 +152,12 @@ def trim(circuit):
             record = circuit.oscillate(band, amp, settle=True)
             end = record.time[-1]
             reading = measure.mean(record.time, record.detector, end - 3e-9, end)
-            measured.setdefault((band, amp), measure.finite("frequency", measure.frequency(record.time, record.tank)))
-            return reading
+            frequency = measure.finite("frequency", measure.frequency(record.time, record.tank))
+            measured.setdefault((band, amp), frequency)
         except (MeasurementError, SimulationError) as error:
             raise TrimError(step, f"band {band}, amp {amp}: {error}") from error
+        say(step, f"band {band}, amp {amp}: {frequency / 1e6:.2f} MHz, {describe(reading)}")
+        return reading
 
     def detector_at(step, band, amp):
         """Amplitude from the detector and the amp code it was read at.
@@ -161,6 +178,7 @@ def trim(circuit):
     first, first_amp = detector_at(1, MID_CODE, MID_CODE)
     amp = amp_code_for(first, first_amp)
     untrimmed = measured[(MID_CODE, MID_CODE)]
+    say(1, f"amp code {amp}")
 
     # 2, 3: two codes and the fit
     fit = [(code, frequency_at(2, code, amp)) for code in FIT_CODES]
@@ -168,9 +186,11 @@ def trim(circuit):
         exact, predicted, clamped = predict_band(*fit[0], *fit[1])
     except MeasurementError as error:
         raise TrimError(3, str(error)) from error
+    say(3, f"band code {exact:.2f} from the fit, band {predicted}{' after clamping' if clamped else ''}")
 
     # 4: the prediction and its neighbours
     band = nearest({code: frequency_at(4, code, amp) for code in neighbours(predicted)})
+    say(4, f"band {band} nearest")
 
     # 5: amp code at the kept band, then the band again if the amp code moved
     # A move of two codes or more is read again, and the two readings at this band,
@@ -183,6 +203,7 @@ def trim(circuit):
     if final_amp != amp:
         amp = final_amp
         band = nearest({code: frequency_at(5, code, amp) for code in neighbours(band)})
+    say(5, f"band {band}, amp code {amp}")
 
     # 6: start-up from the disabled state
     try:
@@ -196,6 +217,8 @@ def trim(circuit):
         reading = measure.mean(record.time, record.detector, end - 3e-9, end)
     except (MeasurementError, SimulationError) as error:
         raise TrimError(6, f"band {band}, amp {amp}: {error}") from error
+    say(6, f"band {band}, amp {amp}: start-up {startup * 1e9:.1f} ns, {final_freq / 1e6:.2f} MHz, "
+           f"tank {tank * 1e3:.0f} mV, buffer {buffer * 1e3:.0f} mV, detector {reading * 1e3:.1f} mV")
 
     return Result(band_code=band, amp_code=amp, untrimmed_err_mhz=(untrimmed - TARGET_HZ) / 1e6,
                   freq_err_mhz=(final_freq - TARGET_HZ) / 1e6, amp_mv=tank * 1e3, det_mv=reading * 1e3,
@@ -215,11 +238,13 @@ class SpiceCircuit:
     SETTLE_NS = 30
     START_NS = 110
 
-    def __init__(self, root, header, netlist, folder, vdd):
+    def __init__(self, root, header, netlist, folder, vdd, spice=None, core=None):
         self.vdd = vdd
         self.folder = Path(folder)
-        self.spice = NgSpice(log=open(self.folder / "ngspice.log", "w"))
-        lines = ["mysid trim", f".include {header}", f".include {netlist}"]
+        self.spice = spice or NgSpice(log=open(self.folder / "ngspice.log", "w"))
+
+        # ngspice keeps a subcircuit's first definition, so a core given here wins over the netlist's
+        lines = ["mysid trim", f".include {header}"] + ([f".include {core}"] if core else []) + [f".include {netlist}"]
         lines += [f".include {Path(root) / 'cells' / name}" for name in ("tank_coil.spice", "vco_core.spice", "vco.spice")]
         lines += [f".param band={MID_CODE} amp={MID_CODE} vtune_v=0.9 en0=1 ten={self.ENABLE_AT} kick_c=0 nbias_held=0",
                   f".include {Path(root) / 'benches' / 'drive.spice'}",
@@ -281,25 +306,32 @@ class SpiceCircuit:
         return record
 
 
+def show(step, text):
+    print(f"step {step}: {text}", flush=True)
+
+
 def main():
     root = Path.cwd()
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         circuit = SpiceCircuit(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
                                float(os.environ["SIGNOFF_VDD"]))
-        result = trim(circuit)
     except KeyError as error:
-        print(f"trim: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        print(f"trim failed: setup: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
         return 2
-    except (TrimError, SimulationError) as error:
+    except (SimulationError, OSError) as error:
+        print(f"trim failed: setup: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        result = trim(circuit, report=show)
+    except TrimError as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
     if result.clamped:
         print(f"note: the fit asked for band code {result.predicted_code:.2f}, clamped to the range")
     print(f"note: nbias {circuit.enabled_nbias * 1e3:.2f} mV enabled, {circuit.held_nbias * 1e3:.2f} mV held")
-    for (band, amp), value in sorted(result.measured.items()):
-        print(f"note: band {band} amp {amp} {value / 1e6:.2f} MHz")
-    print("\n".join(result.lines()))
+    print("\n".join(result.lines()), flush=True)
     return 0
 
 

@@ -54,7 +54,7 @@ Every figure below comes from one `signoff run signoff/vco.toml` on this machine
 
 On the ten fixed-seed mismatch samples at tt of the same run, every sample trims to band code 6 and amp codes 4 to 7, the trimmed error lies between 2.6 and 4.3 MHz and the tank amplitude between 260 and 314 mV.
 
-The crossings of process, supply, temperature and MIM corner are in `doc/crossings.rst`, and the design review of each finding in `doc/design_review.rst`. Model agreement is open until the Verilog-A model is built (`signoff/pending`).
+The datasheet, `doc/datasheet.rst`, gives every row of the specification with its worst figure and corner, the operating conditions, the timing of sleep and wake and of the detector, and what is not verified. The crossings of process, supply, temperature and MIM corner are in `doc/crossings.rst`, the design review of each finding in `doc/design_review.rst`, and the records made with the Verilog-A model in `doc/model_records.rst`.
 
 ## Layout
 
@@ -66,7 +66,7 @@ The crossings of process, supply, temperature and MIM corner are in `doc/crossin
 
 ## Sleep and wake
 
-While en is low the tail blocks iref and isolates the mirror diode, and nbias holds its voltage on a 12 pF MOS capacitor. At wake the reference flows into the isolated diode first, and the diode joins nbias about 15 ns later, once the iref net has discharged. The hold and the cold start come from the `nbias_hold` block bench on the schematic (`make review`), the error at wake from the `wake` block bench; `doc/design_review.rst` (round 2, rows W1 to W5) gives the figures at each corner.
+While en is low the tail blocks iref and isolates the mirror diode, and nbias holds its voltage on a 12 pF MOS capacitor (14.4 pF on nbias with the gates it drives). At wake the reference flows into the isolated diode first, and the diode joins nbias about 15 ns later, once the iref net has discharged. The hold and the cold start come from the `nbias_hold` block bench on the schematic (`make review`), the error at wake from the `wake` block bench; `doc/design_review.rst` (round 2, rows W1 to W5) gives the figures at each corner.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -74,6 +74,22 @@ While en is low the tail blocks iref and isolates the mirror diode, and nbias ho
 | droop after a 10 ms sleep, ff_hot | 0.37 mV, 0.64% of tail current | nbias_hold, schematic |
 | longest sleep for the 5% wake budget at ff_hot with 100 fF on iref | about 70 ms | from the two rows above and wake at ff_hot (0.52% at wake) |
 | cold start, first enable after power-up with nbias at 0 V, to the 1 dB band | 856 ns tt, 787 ns ff_hot | nbias_hold, schematic |
+
+## Model
+
+`model/vco_core.va` is a Verilog-A drop-in for `vco_core`, compiled by OpenVAF, with continuous-time operators only. Each tank side carries a capacitance set by the band bits and a tanh in vtune, and a loss set by the band bits. The pair is a differential current `limit_ratio * tail * tanh(vd / v_limit)`, the tail current is `i_code0 + i_step * code` behind a first-order enable lag, and nbias follows the mirror while enabled and holds on its capacitor in sleep.
+
+The model bench (`model` in `signoff/vco.toml`, in `python/mysid/model.py`) fits it at each corner to the core as simulated, the extracted one. It drives one 2.45 GHz sine across the tank at each band code at 0.9 V, at five vtune values and at 20, 300 and 450 mV peak differential, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The parameters go into the bench's own run folder, and the model and the transistors then run at all 16 band codes in the whole circuit, with the coil, buffer and detector. In one run at tt (`signoff sim signoff/vco.toml model --corner tt`) the largest frequency error was 0.19% at band code 0, against the specification's 0.5%. The model gave 338 mV at mid codes against 328 mV on the transistors, and started up in 17.6 ns against 17.9 ns. Its 16 frequency runs took 13 s against 552 s on the transistors. `make model-records` runs the longer records on the model at every corner (`doc/model_records.rst`).
+
+## Trim
+
+`python -m mysid trim --corner CORNER` runs the production trim at one corner of the specification and prints each step as it runs: the codes tried, the frequency and detector reading of every run, and the codes kept. It ends with the final codes and figures as `name = value` lines, the same lines that the trim bench gives in sign-off. The package is not installed, so from the project's root it runs as:
+
+    PYTHONPATH=python python3 -m mysid trim --corner tt
+
+The transistor trim runs through `signoff sim signoff/vco.toml trim --corner CORNER --samples 0 --out build/trim/CORNER`, so `signoff` must be on the PATH, and takes about 5 to 12 minutes. signoff's own output is kept in `build/trim/CORNER.log`. With `--model` the Verilog-A core is trimmed in-process instead, in about 30 s, from the parameters that `make model` fitted at that corner.
+
+A trim that fails prints one line on stderr, `trim failed: setup: reason` or `trim failed: step N: reason`. The exit status is 0 for a finished trim, 1 for a trim that failed in a step, and 2 for a usage or setup error (an unknown corner, a missing tool or missing model parameters).
 
 ## Running it
 
@@ -85,7 +101,7 @@ The tests, which run pytest and then `signoff run` on each configuration in `sig
 
     make test
 
-The project needs `signoff`, the sign-off tool on this machine, and ngspice with libngspice (`/usr/local/lib/libngspice.so`). The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also lists the parts not built yet.
+The project needs `signoff`, the sign-off tool on this machine, ngspice with libngspice (`/usr/local/lib/libngspice.so`) and OpenVAF (`openvaf`), which compiles the Verilog-A core. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also lists the parts not built yet.
 
 Other targets:
 
@@ -97,6 +113,8 @@ Other targets:
 | `make crossings` | each block's shortest bench and the trim at the 40 crossings of process, supply, temperature and MIM corner, written to `doc/crossings.rst` (about 55 minutes on 8 cores, not run by CI) |
 | `make layout` | the core's GDS, `build/gds/vco_core.gds`, from `layout/vco_core.py` |
 | `make layout-png` | `doc/vco_core_layout.png`, the plot of that layout |
+| `make model` | the model bench at the five corners, which fits the Verilog-A core to the extracted core into `build/model` (about 15 minutes on 8 cores) |
+| `make model-records` | the tuning curves, amplitude against amp code, start-up envelope and trim on the model at every corner, and the model's speed against the transistors, written to `doc/model_records.rst` and its plots (not run by CI) |
 
 ## Layout of the repository
 
@@ -105,9 +123,10 @@ Other targets:
 | `cells/` | one SPICE subcircuit per block, and the levels `vco_core` and `vco` |
 | `layout/` | `vco_core.py`, the gdstk script that draws the core |
 | `benches/` | whole-circuit decks, the shared stimulus `drive.spice`, block benches and the gm/ID sweep |
-| `python/mysid/` | the trim procedure, the libngspice driver and the waveform measurements |
+| `model/` | `vco_core.va`, the Verilog-A core |
+| `python/mysid/` | the trim procedure and its command line, the model fit, the libngspice driver and the waveform measurements |
 | `signoff/` | the sign-off configurations (`vco.toml`, the whole circuit; `core.toml`, the drawn core alone), the locked limits and the pending list |
 | `tests/` | pytest suite, its inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, failure notes and plots |
+| `doc/` | datasheet, design review, failure notes, records and plots |
 
-`cells/vco_tail.spice` is written by `cells/vco_tail.py`, `doc/gmid_ic.png` by `benches/gmid/tables.py`, `doc/vco_core_layout.png` by `layout/vco_core.py --plot` and `doc/crossings.rst` by `benches/crossings_table.py`. `doc/startup_ss_hot.png` is drawn by the post step of the `startup_cm` block bench (`benches/plot_startup.py`) and copied there by `make review`.
+`cells/vco_tail.spice` is written by `cells/vco_tail.py`, `doc/gmid_ic.png` by `benches/gmid/tables.py`, `doc/vco_core_layout.png` by `layout/vco_core.py --plot` `doc/crossings.rst` by `benches/crossings_table.py`, `doc/datasheet_figures.rst` by `doc/datasheet_tables.py`, and `doc/model_records.rst` with `doc/tuning_curves.png`, `doc/amplitude_code.png`, `doc/startup_envelope.png` and `doc/trim_steps.png` by `benches/model_records.py`. `doc/startup_ss_hot.png` is drawn by the post step of the `startup_cm` block bench (`benches/plot_startup.py`) and copied there by `make review`.
