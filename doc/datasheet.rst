@@ -24,8 +24,9 @@ The core (``vco_core``) contains the pair, the varactor, the bank and the tail, 
 
 Every figure in this datasheet names the run that made it and says whether it comes from the extracted core, the schematic or the model. The runs are these:
 
-- The sign-off run is one ``signoff run signoff/vco.toml`` (``build/signoff/vco``). It simulates the extracted core, which is the drawn ``vco_core`` with its wiring capacitance, together with the coil, buffer and detector from their schematics. The core in that run is the drawing from before the nbias hold capacitor was redrawn from 180 fingers 5 um wide to 60 fingers 15 um wide, with the same area and length.
-- The core run is one ``signoff run signoff/core.toml`` (``build/signoff/core``), on the present drawing. It holds DRC, LVS, the C-only extraction and the core with the coil at three corners.
+- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit ec5574c, on 8 cores (SIGNOFF PASS, 2663 s for the whole of CI). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core, which is the drawn ``vco_core`` with its wiring capacitance, together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core.
+- The core run is the ``signoff run signoff/core.toml`` of the same CI run (SIGNOFF PASS, copied to ``build/ci/signoff/core``). It holds DRC, LVS, the C-only extraction and the core with the coil at three corners.
+- The model bench at the five corners (``make model``) and the records on the model (``make model-records``) are in Behavioural model and in ``doc/model_records.rst``.
 - The block benches of ``make review`` are recorded in ``doc/design_review.rst`` and ``doc/failures.rst``. Each names its netlist there.
 - The crossings of ``make crossings`` are recorded in ``doc/crossings.rst``.
 
@@ -220,7 +221,7 @@ The codes that the trim chose in the sign-off run (trim bench, extracted core) a
      - 6
    * - ten samples at tt
      - 6 on every sample
-     - 4 to 7
+     - 6 to 7
 
 .. figure:: trim_steps.png
 
@@ -375,10 +376,9 @@ The core run checks the present drawing as follows:
 What is not verified
 --------------------
 
-The sign-off run ends OPEN, not PASS, because the ``model_agreement`` row fails and stands on the pending list. The core run passes.
+Both sign-off runs end in SIGNOFF PASS, and nothing stands on the pending list. The points below were not run, or were run only in part, or miss a budget of the plan while the row it protects holds.
 
-- The Verilog-A model of the core and its bench are not built. The ``model_agreement`` row was not run, so the model's agreement with the transistors within 0.5% at typical is not shown. The planted fault that must move a figure of the model comes with it, and the tuning-curve plot waits on it.
-- The whole-circuit rows of Table 1 come from the core as drawn before the nbias capacitor was redrawn. One frequency run at tt with the capacitor lumped into a single device gave the same frequency to within 1 kHz. No other row was run again on the present drawing.
+- The CI run took 2663 s on 8 cores against an aim of 30 minutes. The trims at the five corners and on the ten samples, and the buffer fault that reruns the trim at every corner, take most of it.
 - Budgets of the plan that are still missed, each with the row that still holds (``doc/failures.rst``):
 
   - tail droop from 0.4 V to 0.15 V on the tail node, 8.1% at ss_cold against 5% (``tail_ratio``, schematic)

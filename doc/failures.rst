@@ -29,7 +29,7 @@ A 6 um switch met an MSB Q of 40 at three corners but gave 32.7 at ss_hot, where
 
 Tank amplitude above the plan
 -----------------------------
-At code 8 the tank swings 455 mV at tt, not 300 mV, because the tank's parallel loss is about 1.1 kohm rather than the 650 ohm of the plan. The first amp trim took amplitude as proportional to the tail current and moved from code 8 to 0 and then to 4, ending at 340 mV. The trim now draws a line through its two detector readings, and ends within 301 to 324 mV at every corner.
+At code 8 the tank swings 455 mV at tt, not 300 mV, because the tank's parallel loss is about 1.1 kohm rather than the 650 ohm of the plan. The first amp trim took amplitude as proportional to the tail current and moved from code 8 to 0 and then to 4, ending at 340 mV. The trim then drew a line through its two detector readings, and ended within 301 to 324 mV at every corner of the first circuit.
 
 Start-up imbalance
 ------------------

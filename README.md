@@ -27,7 +27,7 @@ The core (`vco_core`) holds the pair, varactor, bank and tail. The coil, buffer 
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | one supply |
 | en | in | 0 or vdd | enable, active high |
-| iref | in | 20 uA | reference current from a PMOS source, sunk by the mirror diode while en is high and blocked while en is low, so the pin draws only leakage in sleep. Net capacitance at most 500 fF for the wake budget at ff_hot (5% of tail current after a 10 ms sleep); at most 100 fF keeps every one of the five corners inside it (300 fF gives 5.1% at sf_cold) |
+| iref | in | 20 uA | reference current from a PMOS source, sunk by the mirror diode while en is high and blocked while en is low, so the pin draws only leakage in sleep. Net capacitance at most 500 fF for the wake budget at ff_hot (5% of tail current after a 10 ms sleep); at most 100 fF keeps the error at wake within 2.6% at every one of the five corners (300 fF gives 5.1% at sf_cold); the droop during sleep was run at tt and ff_hot only |
 | vtune | in | 0.2 to 1.6 V | fine tuning, frequency rises with vtune |
 | band3..band0 | in | 0 or vdd | bank code, band3 is the MSB |
 | amp3..amp0 | in | 0 or vdd | tail current Iu (11 + code), Iu = 15 uA |
@@ -36,11 +36,11 @@ The core (`vco_core`) holds the pair, varactor, bank and tail. The coil, buffer 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vco.toml` on this machine, which simulates the extracted core (the drawn `vco_core` with its wiring capacitance) with the coil, buffer and detector from their schematics (`build/signoff/vco/spec/values.csv`, and the trim bench's `command.log` for the codes). The tool's own table labels these rows "met on the schematic", since the buffer and detector have no layout; the core in them is extracted. That run was made before the nbias hold capacitor was redrawn from 180 fingers 5 um wide to 60 fingers 15 um wide, with the same area and length; one frequency run at tt with the capacitor lumped into a single device gave the same frequency to within 1 kHz. `signoff sim signoff/vco.toml BENCH --corner CORNER` repeats any one of them. The trim figures are after the full trim procedure at that corner.
+Every figure below comes from the `signoff run signoff/vco.toml` of one `.ci/run` on a clean clone of commit ec5574c on this machine (SIGNOFF PASS), which simulates the extracted core (the drawn `vco_core` with its wiring capacitance) with the coil, buffer and detector from their schematics (`spec/values.csv` of that run, and the trim bench's `command.log` for the codes). The model agreement row compares the Verilog-A model with that extracted core. The tool's own table labels these rows "met on the schematic", since the buffer and detector have no layout; the core in them is extracted. `signoff sim signoff/vco.toml BENCH --corner CORNER` repeats any one of them. The trim figures are after the full trim procedure at that corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
-| start-up (ns), trim bench | at most 40 | 18.5 | 28.8 | 24.4 | 20.4 | 18.8 |
+| start-up (ns), trim bench | at most 40 | 18.5 | 28.9 | 24.4 | 20.4 | 18.8 |
 | trimmed error (MHz), trim bench | within 15 | 4.6 | -2.2 | -11.7 | -7.5 | -4.8 |
 | untrimmed error at code 8 (MHz), trim bench | printed | -30.8 | -86.9 | -96.6 | 23.2 | 92.6 |
 | band code, amp code after trim |  | 6, 7 | 4, 6 | 4, 8 | 10, 8 | 14, 6 |
@@ -48,11 +48,12 @@ Every figure below comes from one `signoff run signoff/vco.toml` on this machine
 | buffer swing (mV peak diff.), trim bench | at least 100 | 200 | 181 | 181 | 194 | 194 |
 | oscillation at mid codes (MHz), osc bench | 2200 to 2700 | 2419.9 | 2363.5 | 2354.9 | 2473.6 | 2542.4 |
 | tuning span, code 0 and 15 (MHz), tune bench | at least 50 | 140, 99 | 127, 84 | 118, 78 | 147, 110 | 153, 110 |
-| supply current (mA), supply bench | at most 1.2 at tt | 0.59 | | | | |
-| disabled current, vdd and iref pins (uA), supply bench | at most 2 at ff_hot | | | | 0.151 | |
+| supply current (mA), supply bench | at most 1.2 at tt | 0.59 |  |  |  |  |
+| disabled current, vdd and iref pins (uA), supply bench | at most 2 at ff_hot |  |  |  | 0.150 |  |
+| model against transistors, 16 band codes (%), model bench | at most 0.5 at tt | 0.19 |  |  |  |  |
 | phase noise at 1 MHz (dBc/Hz), pnoise bench, Leeson estimate | stretch, -105 | -109.8 | -111.5 | -109.2 | -109.1 | -111.0 |
 
-On the ten fixed-seed mismatch samples at tt of the same run, every sample trims to band code 6 and amp codes 4 to 7, the trimmed error lies between 2.6 and 4.3 MHz and the tank amplitude between 260 and 314 mV.
+On the ten fixed-seed mismatch samples at tt of the same run, every sample trims to band code 6 and amp codes 6 to 7, the trimmed error lies between 2.6 and 4.7 MHz and the tank amplitude between 273 and 321 mV.
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its worst figure and corner, the operating conditions, the timing of sleep and wake and of the detector, and what is not verified. The crossings of process, supply, temperature and MIM corner are in `doc/crossings.rst`, the design review of each finding in `doc/design_review.rst`, and the records made with the Verilog-A model in `doc/model_records.rst`.
 
