@@ -861,7 +861,8 @@ def plot(cell, path, blocks):
     axes.set_yticks([x0, 0, x1])
     axes.tick_params(labelsize=6)
     figure.tight_layout()
-    figure.savefig(path)
+    # the block names sit above the axes, so the saved box must take them in
+    figure.savefig(path, bbox_inches="tight")
 
 
 if __name__ == "__main__":
