@@ -396,4 +396,5 @@ Both sign-off runs end in SIGNOFF PASS, and nothing stands on the pending list. 
 - Only the core is drawn. The coil is a lumped model with no layout, and the buffer and detector are schematics with estimated wire loads. The extraction holds capacitance only. Antenna and density rules were not run on the core.
 - The phase noise is an estimate from .noise, as described above.
 - The trim procedure has run only against ngspice. No interface to a tester is written, and the time that the trim takes in production is not known.
+- Away from 0.9 V the model's frequency differs from the extracted core's by up to 0.64% (band codes 0 to 15 at 0.2 and 1.6 V, tt, ``doc/model_records.rst``), and below amp code 3 the model barely oscillates at ss_cold and ss_hot. Neither was checked against the transistors over the whole range.
 - The tuning curves, the amplitude against amp code, the start-up envelopes and the trim's steps in the plots come from the model. Only its frequency over the 16 band codes at 0.9 V is held to a limit (at tt), and its amplitude and start-up time are compared with the transistors' at mid codes only.
