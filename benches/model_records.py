@@ -10,7 +10,7 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 from mysid import measure, model, trim  # noqa: E402
-from mysid.ngspice import NgSpice  # noqa: E402
+from mysid.ngspice import session  # noqa: E402
 
 FOLDER = ROOT / "build" / "model_records"
 TUNING = [round(0.2 + 0.2 * index, 1) for index in range(8)]
@@ -71,19 +71,15 @@ def speed(corner):
     """The same small family on the transistors and on the model, one after the other in one process."""
     folder = FOLDER / f"{corner}-speed"
     folder.mkdir(parents=True, exist_ok=True)
-    run_folder = ROOT / "build" / "model" / "spec" / "model" / corner
-    header, netlist = run_folder / "header.spice", run_folder / "cells.spice"
-    vdd = next(float(line.split("=", 1)[1]) for line in header.read_text().splitlines() if line.startswith(".param vdd="))
-    spice = NgSpice(log=open(folder / "ngspice.log", "w"))
-    for command in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
-        spice.command(command)
+    header, netlist, parameters, vdd = model.fitted(ROOT, corner)
+    spice = session(folder / "ngspice.log")
     results = {}
     for name in ("transistors", "model"):
         if name == "transistors":
             circuit = trim.SpiceCircuit(ROOT, header, netlist, folder, vdd, spice=spice)
         else:
-            circuit = model.ModelCircuit(ROOT, header, netlist, folder, vdd, run_folder / model.PARAMETERS,
-                                         model.compile_model(folder), spice=spice)
+            circuit = model.ModelCircuit(ROOT, header, netlist, folder, vdd, parameters, model.compile_model(folder),
+                                         spice=spice)
         began = clock.monotonic()
         values = [frequency_at(circuit, band, tuning) for band in SPEED_CODES for tuning in SPEED_TUNING]
         results[name] = {"seconds": clock.monotonic() - began, "frequencies": values}

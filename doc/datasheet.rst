@@ -327,7 +327,7 @@ Its parameters are fitted at each corner by the ``model`` bench, which drives th
      - 338 and 328
      - 17.6 and 17.9
    * - ss_cold
-     - 0.25
+     - 0.24
      - 304 and 286
      - 28.8 and 29.9
    * - ss_hot
@@ -339,7 +339,7 @@ Its parameters are fitted at each corner by the ``model`` bench, which drives th
      - 344 and 335
      - 20.8 and 19.2
    * - sf_cold
-     - 0.25
+     - 0.24
      - 394 and 377
      - 13.4 and 13.4
 

@@ -127,16 +127,24 @@ With the 399 fF pad centred on the five locked corners, ``make crossings`` trimm
 
 Detector bench at twice its sink current
 ----------------------------------------
-When every nbias finger became 6 / 0.5, the mirror diode in ``detector_transfer`` kept its four 3 um fingers, so the bench ran the detector's 6 um sinks at 10 uA instead of 5 uA, and ``tail_ratio`` loaded nbias with 3 um stand-ins for the buffer and detector sinks. Both benches now use the product's 6 um fingers. At tt the detector reads 72.8 mV at 300 mV with a slope of 0.362, against 70.5 mV and 0.356 with the wrong mirror. The trim's constants (72.84 mV and 0.3623) match the corrected bench, so they stand, and the whole-circuit benches never used the bench mirror. Over the 40 crossings the corrected bench settles in 7.6 to 14.8 ns after a step in amplitude (4.3 to 8.2 ns before) and the tail droop is unchanged at 8.1 to 8.6% (``doc/crossings.rst``, schematic blocks).
+When every nbias finger became 6 / 0.5, the mirror diode in ``detector_transfer`` kept its four 3 um fingers, so the bench ran the detector's 6 um sinks at 10 uA instead of 5 uA, and ``tail_ratio`` loaded nbias with 3 um stand-ins for the buffer and detector sinks. Both benches now use the product's 6 um fingers. At tt (``signoff sim benches/blocks.toml detector_transfer --corner tt``) the detector reads 72.8 mV at 300 mV with a slope of 0.362, against 70.5 mV and 0.356 with the wrong mirror, and each sink now carries 4.5 uA with nbias at 638 mV, next to the 640 mV of the whole circuit. The trim's constants (72.84 mV and 0.3623) match the corrected bench, so they stand, and the whole-circuit benches never used the bench mirror. Over the 40 crossings the corrected bench settles in 7.6 to 14.8 ns after a step in amplitude (4.3 to 8.2 ns before) and the tail droop is unchanged at 8.1 to 8.6% (``doc/crossings.rst``, schematic blocks).
 
 Model drive that pinned the common mode
 ---------------------------------------
-The first model fit drove each tank side from its own grounded sine source about the enabled DC level. That pinned the tank's common mode, so the PMOS pair drew current that the tail could not supply, and the extracted core showed -3.7 mS a side at 300 mV peak differential, more than a current-limited pair can give and far more than the coil's 2.5 mS of loss. The limiting could not be fitted (the bench stopped with "beyond the pair's limiting"). The bench now drives one floating source across the tank, so the common mode is the core's own, and reads -2.66 mS a side at 300 mV at tt, close to the coil's loss plus the buffer and detector loads.
+The first model fit drove each tank side from its own grounded sine source about the enabled DC level. That held the tank's common mode at its balanced level, 1.095 V at tt, while under a free drive it rises to 1.138 V, so the PMOS pair had about 45 mV more gate drive than in the oscillator. The extracted core then showed -3.7 mS a side at 300 mV peak differential, more than a current-limited pair can give and far more than the coil's 2.5 mS of loss. The limiting could not be fitted (the bench stopped with "beyond the pair's limiting"). The bench now drives one floating source across the tank, so the common mode is the core's own, and reads -2.66 mS a side at 300 mV at tt, close to the coil's loss plus the buffer and detector loads.
 
 Pair limiting past the tail current
 -----------------------------------
-With the pair's limit set to the tail current, the two drive amplitudes (20 and 300 mV) gave a negative loss of -0.61 mS a side, because the complementary pair's differential current at the fundamental passes 4/pi of the tail once the common mode moves. The fit now reads a third amplitude (450 mV) and fits the limiting current as well: 337 uA, 1.20 times the tail at amp code 8, over 174 mV at tt, with -0.27 mS a side left as a linear term (``g_fixed``). OpenVAF then stopped on the parameter's lower bound of zero, which was removed. The model's amplitude at mid codes is 338 mV against 328 mV on the transistors (model bench at tt).
+With the pair's limit set to the tail current, the two drive amplitudes (20 and 300 mV) gave a negative loss of -0.61 mS a side, because the complementary pair's differential current at the fundamental passes 4/pi of the tail once the common mode moves. The fit now reads a third amplitude (450 mV) and fits the limiting current as well: 331 uA, 1.16 times the tail at amp code 8, over 172 mV at tt, with -0.30 mS a side left as a linear term (``g_fixed``, ``make model``). The first search for v_limit took the best point of a 400-point grid, which left the loss 12% off in a synthetic pytest case; it now bisects between the grid points. OpenVAF then stopped on that parameter's lower bound of zero. Three amplitudes do not fix the limiter's shape and the tank loss apart (an algebraic limiter in place of the tanh gives +0.02 mS at tt from the same three readings), so ``g_fixed`` is a fitted linear term, the loss plus whatever pair gain the tanh does not carry, and it has no bound. The model's amplitude at mid codes is 338 mV against 328 mV on the transistors (model bench at tt).
 
 Model bench over its time limit
 -------------------------------
 Run in one process, the 22 drives, 16 whole-circuit frequency runs and two start-up runs on the extracted core took about 25 minutes at tt, over the bench's 20 minutes. The bench now shares them among six processes, each with its own ngspice, and takes 5 min 9 s at tt with the machine otherwise idle. The 16 frequency runs take 552 s on the transistors and 13 s on the model.
+
+Model tail fitted at the balanced level
+---------------------------------------
+The first model bench held the tail alone at the tail node's level at the balanced operating point (353 mV at tt) and took the tank level for the model from the same point. Under the 300 mV working drive the tail node sits at 441 mV and the tank common mode at 1138 mV (a waveform of the drive at band code 8, tt). At the lower level the tail alone gave 162.6 uA + 14.7 uA a code, against the design's 15 uA (11 + code). The bench now reads both levels as means over the drive's read window and holds the tail alone there, which gives 165.7 uA + 15.0 uA a code. The frequency agreement at tt moved from 0.191% to 0.189% (``signoff sim signoff/vco.toml model --corner tt``).
+
+Planted fault that shorted two ports
+------------------------------------
+The first try at a fault that moves the model tied the varactor's well to vdd by drawing its n-well into the PMOS pair's. The well also joins the varactor's sources and drains, so vtune and vdd became one net, and ``signoff sim signoff/vco.toml tune`` on the patched copy stopped with "the ports vtune and vdd are shorted" before any simulation. A fault caught only because the netlist cannot be built tests nothing about the circuit, so it was dropped for the half-size varactor (``tests/faults/varactor_half.patch``), which the tuning span catches at ss_hot with 41.2 MHz against 50 MHz.

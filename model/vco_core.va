@@ -19,8 +19,9 @@ parameter real v_middle = 0.9;
 parameter real v_width = 0.4 from (0:inf);
 parameter real v_reference = 0.9;
 
-// TANK LOSS, EACH SIDE
-parameter real g_fixed = 0.2e-3;                   // may fit negative, see the pair
+// LINEAR CONDUCTANCE, EACH SIDE
+// The tank's own loss plus whatever pair gain the tanh does not carry, so it may be negative.
+parameter real g_fixed = 0.2e-3;
 parameter real g_bit0 = 0;
 parameter real g_bit1 = 0;
 parameter real g_bit2 = 0;
@@ -72,7 +73,6 @@ analog begin
     // PAIR
     // The differential current limits near the tail current. The tank's free common mode
     // lets the complementary pair swing past it, so the limit is fitted, not set to the tail.
-    // The pair keeps some gain beyond the tanh, and the fit puts it into a negative g_fixed.
     tail = V(enable_state) * (i_code0 + i_step * code_amp);
     I(tankn, tankp) <+ limit_ratio * tail * tanh(V(tankp, tankn) / v_limit);
     I(vdd, vss) <+ tail;

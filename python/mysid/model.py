@@ -13,8 +13,8 @@ import numpy
 
 from . import measure
 from .measure import MeasurementError
-from .ngspice import NgSpice, SimulationError
-from .trim import MID_CODE, SpiceCircuit
+from .ngspice import SimulationError, session
+from .trim import MID_CODE, SpiceCircuit, set_codes
 
 FREQUENCY = 2.45e9
 WORKING_AMPLITUDE = 0.150  # each side, 300 mV peak differential
@@ -152,23 +152,23 @@ class CoreBench:
         self.spice.circuit(lines)
 
     def _codes(self, band, amp):
-        for index in range(4):
-            self.spice.command(f"alter vband{index} dc = {self.vdd * (band >> index & 1)}")
-            self.spice.command(f"alter vamp{index} dc = {self.vdd * (amp >> index & 1)}")
+        set_codes(self.spice, self.vdd, band, amp)
 
     def load_drive(self):
         # SINE DRIVE
-        # One floating source across the tank, so the common mode stays the core's own, as it
-        # is in the oscillator; two grounded sources would let the PMOS pair draw more than the tail.
+        # One floating source across the tank, so the common mode finds its own level as in the
+        # oscillator. Under drive it rises about 45 mV above the balanced point at tt, which two
+        # grounded sources at that point would have held down.
         self._load("core drive", [CORE, f"vdrive tankp tankn dc 0 sin(0 {2 * WORKING_AMPLITUDE} {FREQUENCY} 0 0 0)",
                                   ".save v(tankp) v(tankn) i(vdrive) v(nbias) v(xcore.tail)", ".options maxstep=2p"])
 
-    def balance(self):
-        """Tank level, nbias and tail node at the enabled operating point."""
-        self._codes(MID_CODE, MID_CODE)
-        self.spice.command("op")
-        get = self.spice.vector
-        return float(get("tankp")[0]), float(get("nbias")[0]), float(get("xcore.tail")[0])
+    def levels(self):
+        """Tank common mode, nbias and tail node, averaged over the read window of the last drive."""
+        time = self.spice.vector("time")
+        window = time >= SETTLE_PERIODS / FREQUENCY
+        common = 0.5 * (self.spice.vector("tankp") + self.spice.vector("tankn"))
+        return tuple(float(numpy.mean(value[window]))
+                     for value in (common, self.spice.vector("nbias"), self.spice.vector("xcore.tail")))
 
     def admittance(self, band, amp, tuning, amplitude):
         """Conductance and capacitance a side at the fundamental, from the differential admittance."""
@@ -186,7 +186,7 @@ class CoreBench:
         return float(value.real), float(value.imag / (2 * math.pi * FREQUENCY))
 
     def tail_currents(self, tail_level):
-        """The tail alone, from its schematic, with its output held at its level in the core."""
+        """The tail alone, from its schematic, with its output held at its mean level under the working drive."""
         lines = ["tail alone", f".include {self.header}", f".include {self.root / 'cells' / 'vco_tail.spice'}"]
         lines += PINS.splitlines() + ["xtail tail nbias iref en amp0 amp1 amp2 amp3 vdd vss vco_tail",
                                       f"vhold tail 0 {tail_level}", ".end"]
@@ -207,21 +207,23 @@ def drive_bands(bench, codes):
 
 
 def drive_rest(bench):
-    """Balance, tuning and pair drives at mid codes, then the tail alone."""
+    """Levels under the working drive, tuning and pair drives at mid codes, then the tail alone."""
     bench.load_drive()
-    found = {"balance": bench.balance(), "tuning": {}, "pair": {}}
+    bench.admittance(MID_CODE, MID_CODE, REFERENCE_TUNING, WORKING_AMPLITUDE)
+    found = {"levels": bench.levels(), "tuning": {}, "pair": {}}
     for tuning in TUNING:
         if tuning != REFERENCE_TUNING:
             found["tuning"][tuning] = bench.admittance(MID_CODE, MID_CODE, tuning, WORKING_AMPLITUDE)[1]
     for amplitude in (SMALL_AMPLITUDE, LARGE_AMPLITUDE):
         found["pair"][amplitude] = bench.admittance(MID_CODE, MID_CODE, REFERENCE_TUNING, amplitude)[0]
-    found["tail"] = bench.tail_currents(found["balance"][2])
+    found["tail"] = bench.tail_currents(found["levels"][2])
     return found
 
 
 def fit(bands, rest, report=print):
-    common, nbias, tail_level = rest["balance"]
-    report(f"note: enabled balance, tank {common * 1e3:.1f} mV, nbias {nbias * 1e3:.1f} mV, tail {tail_level * 1e3:.1f} mV")
+    common, nbias, tail_level = rest["levels"]
+    report(f"note: under the working drive, tank common mode {common * 1e3:.1f} mV, nbias {nbias * 1e3:.1f} mV, "
+           f"tail {tail_level * 1e3:.1f} mV")
     band_g = {code: value[0] for code, value in bands.items()}
     band_c = {code: value[1] for code, value in bands.items()}
     for code in CODES:
@@ -245,7 +247,7 @@ def fit(bands, rest, report=print):
     limit_ratio = i_limit / (i_code0 + i_step * MID_CODE)
     report(f"note: bank fit within {c_residual * 1e15:.3f} fF, tuning fit within {tune_residual * 1e15:.3f} fF, "
            f"pair limits at {i_limit * 1e6:.1f} uA ({limit_ratio:.3f} of the tail) over {v_limit * 1e3:.1f} mV, "
-           f"loss at mid codes {loss_mid * 1e6:.1f} uS a side")
+           f"linear term at mid codes {loss_mid * 1e6:.1f} uS a side")
     return dict(c_fixed=c_fixed, c_bit0=c_bits[0], c_bit1=c_bits[1], c_bit2=c_bits[2], c_bit3=c_bits[3],
                 c_tune=c_tune, v_middle=v_middle, v_width=v_width, v_reference=REFERENCE_TUNING,
                 g_fixed=g_fixed, g_bit0=g_bits[0], g_bit1=g_bits[1], g_bit2=g_bits[2], g_bit3=g_bits[3],
@@ -278,29 +280,30 @@ class ModelCircuit(SpiceCircuit):
     """The whole vco with the Verilog-A core in place of the transistors."""
 
     def __init__(self, root, header, netlist, folder, vdd, parameters, osdi, spice=None):
-        spice = spice or NgSpice(log=open(Path(folder) / "ngspice.log", "w"))
+        spice = spice or session(Path(folder) / "ngspice.log")
         spice.command(f"osdi {osdi}")
         super().__init__(root, header, netlist, folder, vdd, spice=spice, core=parameters)
 
 
-def circuit_for(root, corner, folder):
-    """The model at a corner, from the model bench's run folder there (make model)."""
+def fitted(root, corner):
+    """Header, netlist, parameters and supply of the model bench's run at a corner (make model)."""
     run = Path(root) / "build" / "model" / "spec" / "model" / corner
-    needed = [run / name for name in ("header.spice", "cells.spice", PARAMETERS)]
-    missing = [path for path in needed if not path.exists()]
+    header, netlist, parameters = run / "header.spice", run / "cells.spice", run / PARAMETERS
+    missing = [path for path in (header, netlist, parameters) if not path.exists()]
     if missing:
-        raise ModelError(f"no model parameters at {corner} ({missing[0]} is missing); "
-                         f"run 'make model' first")
-    vdd = None
-    for line in (run / "header.spice").read_text().splitlines():
-        if line.startswith(".param vdd="):
-            vdd = float(line.split("=", 1)[1])
-    if vdd is None:
-        raise ModelError(f"{run / 'header.spice'} gives no supply")
+        raise ModelError(f"no model parameters at {corner} ({missing[0]} is missing); run 'make model' first")
+    supplies = [line.split("=", 1)[1] for line in header.read_text().splitlines() if line.startswith(".param vdd=")]
+    if not supplies:
+        raise ModelError(f"{header} gives no supply")
+    return header, netlist, parameters, float(supplies[0])
+
+
+def circuit_for(root, corner, folder):
+    """The model at a corner, from the model bench's run folder there."""
+    header, netlist, parameters, vdd = fitted(root, corner)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    return ModelCircuit(root, run / "header.spice", run / "cells.spice", folder, vdd, run / PARAMETERS,
-                        compile_model(folder))
+    return ModelCircuit(root, header, netlist, folder, vdd, parameters, compile_model(folder))
 
 
 # AGREEMENT
@@ -323,9 +326,7 @@ def start_figures(circuit):
 def work(task):
     """One share of the transistor runs, in its own process and ngspice instance."""
     name, argument, root, header, netlist, folder, vdd = task
-    spice = NgSpice(log=open(Path(folder) / f"ngspice_{name}.log", "w"))
-    for command in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
-        spice.command(command)
+    spice = session(Path(folder) / f"ngspice_{name}.log")
     began = clock.monotonic()
     if name.startswith("bands"):
         result = drive_bands(CoreBench(spice, root, header, netlist, vdd), argument)
@@ -366,9 +367,7 @@ def main():
         parameters = fit({**results["bands_low"], **results["bands_high"]}, results["rest"],
                          report=lambda line: print(line, flush=True))
         write_parameters(parameters, folder / PARAMETERS, corner)
-        spice = NgSpice(log=open(folder / "ngspice.log", "w"))
-        for command in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
-            spice.command(command)
+        spice = session(folder / "ngspice.log")
         model = ModelCircuit(root, header, netlist, folder, vdd, folder / PARAMETERS, compile_model(folder), spice=spice)
         began = clock.monotonic()
         model_freq = frequencies(model, CODES)

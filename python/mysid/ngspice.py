@@ -80,3 +80,11 @@ class NgSpice:
             raise SimulationError(f"ngspice has no real vector {name}")
         length = info.contents.length
         return numpy.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
+
+
+def session(log_path):
+    """An instance with the settings every run here uses: one thread, HSPICE-compatible parsing."""
+    spice = NgSpice(log=open(log_path, "w"))
+    for command in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+        spice.command(command)
+    return spice

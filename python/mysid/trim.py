@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import measure
 from .measure import MeasurementError
-from .ngspice import NgSpice, SimulationError
+from .ngspice import SimulationError, session
 
 TARGET_HZ = 2.45e9
 TARGET_AMPLITUDE = 0.300
@@ -228,6 +228,13 @@ def trim(circuit, report=None):
 
 # CIRCUIT IN NGSPICE
 
+def set_codes(spice, vdd, band, amp):
+    """Band and amp pins through their sources vband0..3 and vamp0..3."""
+    for index in range(4):
+        spice.command(f"alter vband{index} dc = {vdd * (band >> index & 1)}")
+        spice.command(f"alter vamp{index} dc = {vdd * (amp >> index & 1)}")
+
+
 class SpiceCircuit:
     """The whole vco in one ngspice instance; codes and enable move by alter, so a mismatch sample stays put."""
 
@@ -241,7 +248,7 @@ class SpiceCircuit:
     def __init__(self, root, header, netlist, folder, vdd, spice=None, core=None):
         self.vdd = vdd
         self.folder = Path(folder)
-        self.spice = spice or NgSpice(log=open(self.folder / "ngspice.log", "w"))
+        self.spice = spice or session(self.folder / "ngspice.log")
 
         # ngspice keeps a subcircuit's first definition, so a core given here wins over the netlist's
         lines = ["mysid trim", f".include {header}"] + ([f".include {core}"] if core else []) + [f".include {netlist}"]
@@ -251,8 +258,6 @@ class SpiceCircuit:
                   ".ic v(xdut.nbias)={nbias_held}",
                   ".save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(det) v(detref) v(xdut.nbias)",
                   ".options maxstep=5p", ".end"]
-        for command in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
-            self.spice.command(command)
         self.spice.circuit(lines)
 
         # An enabled run starts from the enabled operating point, where the diode sets nbias.
@@ -266,9 +271,7 @@ class SpiceCircuit:
         self.spice.command("reset")
 
     def _codes(self, band, amp):
-        for index in range(4):
-            self.spice.command(f"alter vband{index} dc = {self.vdd * (band >> index & 1)}")
-            self.spice.command(f"alter vamp{index} dc = {self.vdd * (amp >> index & 1)}")
+        set_codes(self.spice, self.vdd, band, amp)
 
     def _run(self, before, after, edge, charge, kick_at, stop_ns):
         self.spice.command(f"alter @ven[pwl] = [ 0 {before} {edge} {before} {edge + 100e-12} {after} ]")

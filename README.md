@@ -27,7 +27,7 @@ The core (`vco_core`) holds the pair, varactor, bank and tail. The coil, buffer 
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | one supply |
 | en | in | 0 or vdd | enable, active high |
-| iref | in | 20 uA | reference current from a PMOS source, sunk by the mirror diode while en is high and blocked while en is low, so the pin draws only leakage in sleep. Net capacitance at most 500 fF for the wake budget at ff_hot (5% of tail current after a 10 ms sleep); at most 100 fF keeps the error at wake within 2.6% at every one of the five corners (300 fF gives 5.1% at sf_cold); the droop during sleep was run at tt and ff_hot only |
+| iref | in | 20 uA | reference current from a PMOS source, sunk by the mirror diode while en is high and blocked while en is low, so the pin draws only leakage in sleep. Net capacitance at most 500 fF for the wake budget at ff_hot (5% of tail current after a 10 ms sleep); at most 100 fF keeps the error at wake within 2.6% at every one of the five corners (300 fF gives 5.1% at sf_cold), from the `wake` and `nbias_hold` block benches on the schematic; the droop during sleep was run at tt and ff_hot only |
 | vtune | in | 0.2 to 1.6 V | fine tuning, frequency rises with vtune |
 | band3..band0 | in | 0 or vdd | bank code, band3 is the MSB |
 | amp3..amp0 | in | 0 or vdd | tail current Iu (11 + code), Iu = 15 uA |
@@ -80,7 +80,7 @@ While en is low the tail blocks iref and isolates the mirror diode, and nbias ho
 
 `model/vco_core.va` is a Verilog-A drop-in for `vco_core`, compiled by OpenVAF, with continuous-time operators only. Each tank side carries a capacitance set by the band bits and a tanh in vtune, and a loss set by the band bits. The pair is a differential current `limit_ratio * tail * tanh(vd / v_limit)`, the tail current is `i_code0 + i_step * code` behind a first-order enable lag, and nbias follows the mirror while enabled and holds on its capacitor in sleep.
 
-The model bench (`model` in `signoff/vco.toml`, in `python/mysid/model.py`) fits it at each corner to the core as simulated, the extracted one. It drives one 2.45 GHz sine across the tank at each band code at 0.9 V, at five vtune values and at 20, 300 and 450 mV peak differential, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The parameters go into the bench's own run folder, and the model and the transistors then run at all 16 band codes in the whole circuit, with the coil, buffer and detector. In one run at tt (`signoff sim signoff/vco.toml model --corner tt`) the largest frequency error was 0.19% at band code 0, against the specification's 0.5%. The model gave 338 mV at mid codes against 328 mV on the transistors, and started up in 17.6 ns against 17.9 ns. Its 16 frequency runs took 13 s against 552 s on the transistors. `make model-records` runs the longer records on the model at every corner (`doc/model_records.rst`).
+The model bench (`model` in `signoff/vco.toml`, in `python/mysid/model.py`) fits it at each corner to the core as simulated, the extracted one. It drives one 2.45 GHz sine across the tank at each band code at 0.9 V, at five vtune values and at 20, 300 and 450 mV peak differential, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The parameters go into the bench's own run folder, and the model and the transistors then run at all 16 band codes in the whole circuit, with the coil, buffer and detector. In the CI run named under Results the largest frequency error at tt was 0.19%, against the specification's 0.5%. In `make model` (the bench at the five corners) it was 0.19% at tt and at most 0.26% elsewhere, and at tt the model gave 338 mV at mid codes against 328 mV on the transistors and started up in 17.6 ns against 17.9 ns. Its 16 frequency runs took 9.7 s against 707 s on the transistors, with two corners sharing the cores. `make model-records` runs the longer records on the model at every corner (`doc/model_records.rst`).
 
 ## Trim
 
@@ -88,7 +88,7 @@ The model bench (`model` in `signoff/vco.toml`, in `python/mysid/model.py`) fits
 
     PYTHONPATH=python python3 -m mysid trim --corner tt
 
-The transistor trim runs through `signoff sim signoff/vco.toml trim --corner CORNER --samples 0 --out build/trim/CORNER`, so `signoff` must be on the PATH, and takes about 5 to 12 minutes. signoff's own output is kept in `build/trim/CORNER.log`. With `--model` the Verilog-A core is trimmed in-process instead, in about 30 s, from the parameters that `make model` fitted at that corner.
+The transistor trim runs through `signoff sim signoff/vco.toml trim --corner CORNER --samples 0 --out build/trim/CORNER`, so `signoff` must be on the PATH. signoff's own output is kept in `build/trim/CORNER.log`. With `--model` the Verilog-A core is trimmed in-process instead, from the parameters that `make model` fitted at that corner. At tt one transistor trim took 8 min 31 s beside another simulation job, and one model trim 30 s; both kept band code 6, with amp codes 7 and 6.
 
 A trim that fails prints one line on stderr, `trim failed: setup: reason` or `trim failed: step N: reason`. The exit status is 0 for a finished trim, 1 for a trim that failed in a step, and 2 for a usage or setup error (an unknown corner, a missing tool or missing model parameters).
 
