@@ -24,7 +24,7 @@ The core (``vco_core``) contains the pair, the varactor, the bank and the tail, 
 
 Every figure in this datasheet names the run that made it and says whether it comes from the extracted core, the schematic or the model. The runs are these:
 
-- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit ec5574c, on 8 cores (SIGNOFF PASS, 2663 s for the whole of CI). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core, which is the drawn ``vco_core`` with its wiring capacitance, together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core.
+- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit bb462c0, on 8 cores (SIGNOFF PASS, 2393 s for the whole of CI). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core, which is the drawn ``vco_core`` with its wiring capacitance, together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core.
 - The core run is the ``signoff run signoff/core.toml`` of the same CI run (SIGNOFF PASS, copied to ``build/ci/signoff/core``). It holds DRC, LVS, the C-only extraction and the core with the coil at three corners.
 - The model bench at the five corners (``make model``) and the records on the model (``make model-records``) are in Behavioural model and in ``doc/model_records.rst``.
 - The block benches of ``make review`` are recorded in ``doc/design_review.rst`` and ``doc/failures.rst``. Each names its netlist there.
@@ -378,7 +378,7 @@ What is not verified
 
 Both sign-off runs end in SIGNOFF PASS, and nothing stands on the pending list. The points below were not run, or were run only in part, or miss a budget of the plan while the row it protects holds.
 
-- The CI run took 2663 s on 8 cores against an aim of 30 minutes. The trims at the five corners and on the ten samples, and the buffer fault that reruns the trim at every corner, take most of it.
+- The CI run took 2393 s on 8 cores against an aim of 30 minutes. The trims at the five corners and on the ten samples, and the buffer fault that reruns the trim at every corner, take most of it.
 - Budgets of the plan that are still missed, each with the row that still holds (``doc/failures.rst``):
 
   - tail droop from 0.4 V to 0.15 V on the tail node, 8.1% at ss_cold against 5% (``tail_ratio``, schematic)

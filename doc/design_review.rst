@@ -155,7 +155,7 @@ The plan was revised to hold the bias through sleep, to add the sf_cold corner a
      - risks tank_amplitude
      - Eleven always-on units of 15 uA beside the binary ones, so the tail is Iu (11 + code); the amp line is trusted only between readings two codes apart.
      - the trim's amp_code at the corners, samples and crossings (extracted)
-     - Code 8 gives 329 mV at tt (osc, band 8, CI run of commit ec5574c). Trimmed amp codes 6 to 8 at the five corners and 6 to 7 on the ten samples in that run, and 4 to 9 at the 40 crossings (``doc/crossings.rst``).
+     - Code 8 gives 329 mV at tt (osc, band 8, CI run of commit bb462c0). Trimmed amp codes 6 to 8 at the five corners and 6 to 7 on the ten samples in that run, and 4 to 9 at the 40 crossings (``doc/crossings.rst``).
    * - W9
      - The extracted wiring adds tank capacitance and pushes the needed code toward the end of the bank.
      - risks freq_trimmed
@@ -167,7 +167,7 @@ The plan was revised to hold the bias through sleep, to add the sf_cold corner a
      - misses freq_trimmed
      - Units of 28.5 fF (3.6 um), steps 15 to 21 MHz at tt, and the pad centred for the asymmetric spread. sf_cold is a locked corner.
      - the freq_trimmed rows at the five corners and the samples; the trim at every crossing (extracted)
-     - Steps 13.8 to 25.7 MHz over the five corners (``band_sweep``). Trimmed error -11.7 to 4.6 MHz at the corners and 2.6 to 4.7 MHz on the samples (CI run of commit ec5574c). At the 40 crossings the trimmed error lies between -11.7 and 8.2 MHz with band codes 1 to 14, start-up at most 28.9 ns, tank amplitude 271 to 335 mV and buffer swing at least 167 mV (``doc/crossings.rst``).
+     - Steps 13.8 to 25.7 MHz over the five corners (``band_sweep``). Trimmed error -11.7 to 4.6 MHz at the corners and 2.6 to 4.7 MHz on the samples (CI run of commit bb462c0). At the 40 crossings the trimmed error lies between -11.7 and 8.2 MHz with band codes 1 to 14, start-up at most 28.9 ns, tank amplitude 271 to 335 mV and buffer swing at least 167 mV (``doc/crossings.rst``).
    * - W11
      - At -40 C with MIM low the detector reads above its range and the trim stopped at step 1.
      - misses every trim row at a cold corner

@@ -36,7 +36,7 @@ The core (`vco_core`) holds the pair, varactor, bank and tail. The coil, buffer 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/vco.toml` of one `.ci/run` on a clean clone of commit ec5574c on this machine (SIGNOFF PASS), which simulates the extracted core (the drawn `vco_core` with its wiring capacitance) with the coil, buffer and detector from their schematics (`spec/values.csv` of that run, and the trim bench's `command.log` for the codes). The model agreement row compares the Verilog-A model with that extracted core. The tool's own table labels these rows "met on the schematic", since the buffer and detector have no layout; the core in them is extracted. `signoff sim signoff/vco.toml BENCH --corner CORNER` repeats any one of them. The trim figures are after the full trim procedure at that corner.
+Every figure below comes from the `signoff run signoff/vco.toml` of one `.ci/run` on a clean clone of commit bb462c0 on this machine (SIGNOFF PASS), which simulates the extracted core (the drawn `vco_core` with its wiring capacitance) with the coil, buffer and detector from their schematics (`spec/values.csv` of that run, and the trim bench's `command.log` for the codes). The model agreement row compares the Verilog-A model with that extracted core. The tool's own table labels these rows "met on the schematic", since the buffer and detector have no layout; the core in them is extracted. `signoff sim signoff/vco.toml BENCH --corner CORNER` repeats any one of them. The trim figures are after the full trim procedure at that corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
