@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = benches/blocks.toml
 
-.PHONY: all typical test pytest signoff layout layout-png gmid block review crossings model model-records clean
+.PHONY: all typical test pytest signoff layout layout-png gmid block review codes crossings model model-records clean
 
 all: typical
 
@@ -40,13 +40,11 @@ block:
 	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
 
 # The runs recorded in doc/design_review.rst, each at the corner its row names.
-# wake and nbias_hold probe the mirror fingers by name, so they run on the schematic.
 review:
-	signoff sim $(BLOCKS) tail_turnon --corner ss_cold,ff_hot
+	signoff sim $(BLOCKS) restore_step --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
+	signoff sim $(BLOCKS) power_up --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
 	signoff sim $(BLOCKS) startup_cm --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
 	cp build/plots/startup_ss_hot.png doc/
-	signoff sim $(BLOCKS) wake --schematic --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
-	signoff sim $(BLOCKS) nbias_hold --schematic --corner tt,ff_hot
 	signoff sim $(BLOCKS) buffer_gain --corner ss_cold
 	signoff sim $(BLOCKS) pair_stack --corner ss_cold
 	signoff sim $(BLOCKS) core_balance --corner ss_cold --schematic
@@ -60,14 +58,25 @@ review:
 	signoff sim $(BLOCKS) band_sweep --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
 	signoff sim $(BLOCKS) kick_step --corner tt
 
+# The codes that the wake benches start from: the trim at the five corners on the extracted
+# core. Run it again after any change to the core.
+codes: layout
+	signoff sim signoff/vco.toml trim --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0 -j 5 --out build/codes
+	$(PYTHON) benches/trimmed_codes.py build/codes > benches/trimmed_codes.csv
+
 # Each block's shortest bench and the trim at every crossing of the specification's
-# ranges, then doc/crossings.rst from their logs.
+# ranges, then doc/crossings.rst from their logs. The trim runs on the extracted core, so
+# the GDS comes first. signoff exits 1 when a run fails, and the table records that run,
+# so the table is still written then and the target fails afterwards. Any other status
+# leaves the committed table as it was.
 CROSSINGS = $(shell sed -n 's/^name = "\(x_[^"]*\)"/\1/p' benches/crossings.toml | paste -sd, -)
 CROSSING_BENCHES = pair_stack varactor_cv bank_steps tail_ratio buffer_gain detector_transfer trim
 
-crossings:
-	signoff sim $(BLOCKS) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
-	$(PYTHON) benches/crossings_table.py build/crossings > doc/crossings.rst
+crossings: layout
+	signoff sim $(BLOCKS) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings; \
+	status=$$?; [ $$status -le 1 ] || exit $$status; \
+	$(PYTHON) benches/crossings_table.py build/crossings > build/crossings.rst || exit 1; \
+	mv build/crossings.rst doc/crossings.rst; exit $$status
 
 # VERILOG-A MODEL
 # The model bench fits the core at each corner into its run folder, which the records and

@@ -2,7 +2,7 @@
 * amp, vtune_v, en0 (level of en before the edge, in units of vdd), ten and
 * kick_c (differential charge put on the tank at the en edge) before this.
 
-.param ciref=100f
+.param ciref=100f supply0=1 tsupply=1n
 
 .param bit0='band-2*floor(band/2)' bit1='floor(band/2)-2*floor(band/4)'
 .param bit2='floor(band/4)-2*floor(band/8)' bit3='floor(band/8)-2*floor(band/16)'
@@ -10,7 +10,8 @@
 .param ampbit2='floor(amp/4)-2*floor(amp/8)' ampbit3='floor(amp/8)-2*floor(amp/16)'
 
 * SUPPLY
-vsupply vdd 0 {vdd}
+* Flat unless a bench ramps it from supply0 times vdd over tsupply.
+vsupply vdd 0 pwl(0 {supply0*vdd} {tsupply} {vdd})
 vground vss 0 0
 
 * REFERENCE

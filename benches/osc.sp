@@ -1,16 +1,14 @@
-osc: whole vco at mid codes, enabled from the disabled state after a sleep
-.param band=8 amp=8 vtune_v=0.9 en0=0 ten=2n kick_c=65e-18 nbias_held=0
+osc: whole vco at mid codes, enabled from its disabled operating point
+.param band=8 amp=8 vtune_v=0.9 en0=0 ten=2n kick_c=65e-18
 .include cells/tank_coil.spice
 .include cells/vco_core.spice
 .include cells/vco.spice
 .include benches/drive.spice
-.ic v(xdut.nbias)={nbias_held}
 
 .tran 5p 62n
 .save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(xdut.nbias)
 
 .control
-source benches/held_bias.ngs
 run
 let tank = v(xdut.tankp) - v(xdut.tankn)
 let buffer = v(outp) - v(outn)

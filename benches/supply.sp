@@ -1,17 +1,15 @@
 supply: current in the disabled state after a sleep, then enabled at mid codes
-.param band=8 amp=8 vtune_v=0.9 en0=0 ten=40n kick_c=97.5e-15 nbias_held=0
+.param band=8 amp=8 vtune_v=0.9 en0=0 ten=40n kick_c=97.5e-15
 .include cells/tank_coil.spice
 .include cells/vco_core.spice
 .include cells/vco.spice
 .include benches/drive.spice
-.ic v(xdut.nbias)={nbias_held}
 
 .options maxstep=20p
 .save i(vsupply) i(vbench) v(xdut.tankp) v(xdut.tankn) v(xdut.nbias)
 .tran 20p 100n
 
 .control
-source benches/held_bias.ngs
 run
 * disabled from 20 to 38 ns, enabled from 80 to 100 ns
 meas tran pin_off avg i(vsupply) from=20n to=38n

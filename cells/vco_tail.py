@@ -1,88 +1,204 @@
 #!/usr/bin/env python3
-"""Writes cells/vco_tail.spice: python3 cells/vco_tail.py > cells/vco_tail.spice"""
+"""Writes the tail's netlist.
+
+    python3 cells/vco_tail.py > cells/vco_tail.spice
+    python3 cells/vco_tail.py probe=1 > benches/blocks/vco_tail_probe.spice
+
+The second is the same circuit with the restore loop broken at the feedback input, as the
+subcircuit vco_tail_probe, for the loop-gain run of benches/blocks/restore_step.sp only.
+"""
 import sys
 
 # sizes, overridable as name=value on the command line
-p = dict(wf=6, wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, rls=10, rdl=65, cdw=10, cdl=5, cbias=4)
+p = dict(wf=6, wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, wblock=10, wpath=4, wvb=6, nvb=4, rkeep=175, lkeep=17,
+         wswitch=1, cvb=2, win=5, nfin=16, lin=0.35, wtail=4, ntail=9, nmirror=16, wstack=1, riso=2, cpt=2, nrs=4, lrs=0.35, wmsw=4, wcatch=4, probe=0)
 for argument in sys.argv[1:]:
     key, value = argument.split('=')
     p[key] = float(value)
 
 NF = 'sky130_fd_pr__nfet_01v8'
-def dev(name, d, g, s, w, l, nf=1, note=None):
+PF = 'sky130_fd_pr__pfet_01v8'
+
+
+def mos(model, bulk, name, d, g, s, w, l, nf=1, note=None):
     nf = int(nf)
     tw = w * nf
     a = 0.29 * tw
     pp = 2 * (tw + nf * 0.29)
-    line = f"{name} {d} {g} {s} vss {NF} L={l:g} W={tw:g} nf={nf} ad={a:.4g} as={a:.4g} pd={pp:.4g} ps={pp:.4g}"
+    line = f"{name} {d} {g} {s} {bulk} {model} L={l:g} W={tw:g} nf={nf} ad={a:.4g} as={a:.4g} pd={pp:.4g} ps={pp:.4g}"
     return line + (f" $ {note}" if note else "")
 
-def pdev(name, d, g, s, w, l, note=None):
-    a = 0.29 * w
-    pp = 2 * (w + 0.29)
-    line = f"{name} {d} {g} {s} vdd sky130_fd_pr__pfet_01v8 L={l:g} W={w:g} nf=1 ad={a:.4g} as={a:.4g} pd={pp:.4g} ps={pp:.4g}"
-    return line + (f" $ {note}" if note else "")
 
-def finger(name, d, note=None):
-    return dev(name, d, 'nbias', 'vss', p['wf'], 0.5, 1, note)
+def dev(name, d, g, s, w, l, nf=1, note=None):
+    return mos(NF, 'vss', name, d, g, s, w, l, nf, note)
+
+
+def pdev(name, d, g, s, w, l, nf=1, note=None):
+    return mos(PF, 'vdd', name, d, g, s, w, l, nf, note)
+
+
+def lvt(name, d, g, s, w, l, nf=1, note=None):
+    return mos(PF + '_lvt', 'vdd', name, d, g, s, w, l, nf, note)
+
+
+def finger(name, d, g='ngate', s='vss', note=None):
+    return dev(name, d, g, s, p['wf'], 0.5, 1, note)
+
 
 o = []
-o.append('.subckt vco_tail tail nbias iref en amp0 amp1 amp2 amp3 vdd vss')
+cell = 'vco_tail_probe' if p['probe'] else 'vco_tail'
+o.append(f'.subckt {cell} tail nbias iref en amp0 amp1 amp2 amp3 vdd vss')
 o.append('* Written by cells/vco_tail.py; change the script, not this file.')
+
+# ENABLE COMPLEMENT
+o.append('')
+o.append('* ENABLE COMPLEMENT')
+o.append(pdev('XIP', 'enb', 'en', 'vdd', 1, 0.15))
+o.append(dev('XIN', 'enb', 'en', 'vss', 0.5, 0.15))
+
+# REFERENCE
 o.append('')
 o.append('* REFERENCE')
-o.append(dev('XB', 'iref', 'en', 'dgate', 2, 0.5, 1, 'iref block, 2 kohm on'))
-o.append('* XR2 drops iref by 0.22 V, so the diode drains sit near the output fingers\' VDS and the')
-o.append('* mirror ratio holds at the tail\'s level.')
-o.append(f"XR2 dgate ref vss sky130_fd_pr__res_high_po_0p35 L={p['rls']:g} $ 11 kohm level shift")
+o.append('* The blocked iref pin sits at the reference\'s own supply through sleep, and at wake its')
+o.append('* charge lands on g. The block switch is wide and the level shift is a cascode, not a resistor,')
+o.append('* so the diode can sink that charge at once.')
+o.append(dev('XB', 'iref', 'en', 'g', p['wblock'], 0.15, 2, 'iref block, 0.3 kohm on'))
+o.append(dev('XPATH', 'g', 'en', 'casc', p['wpath'], 0.15, 1, 'diode path, open in sleep'))
+o.append('* The blocked pin rises to the source\'s compliance in sleep. At wake the catch takes its charge')
+o.append('* down to g plus a PMOS threshold, so the diode\'s gate sinks only the rest.')
+o.append(lvt('XCA', 'cd', 'k', 'iref', p['wcatch'], 0.35, 1, 'off once the pin is within a threshold of g'))
+o.append(dev('XCS', 'cd', 'en', 'vss', 2, 0.15, 1, 'open in sleep, when the pin sits at the compliance'))
 for i in range(4):
-    o.append(dev(f'XD{i+1}', 'ref', 'dgate', 'vss', p['wf'], 0.5, 1, '5 uA, gm/ID 20' if i == 0 else None))
+    o.append(finger(f'XC{i + 1}', 'casc', 'vb', 'ref', 'cascode, ref near the tail fingers\' drains' if i == 0 else None))
+for i in range(4):
+    o.append(finger(f'XD{i + 1}', 'ref', 'g', 'vss', '5 uA, gm/ID 20' if i == 0 else None))
+
+# KEEPER
 o.append('')
-o.append('* NBIAS ISOLATION')
-o.append('* While en is low the middle node sits at vdd, so the nbias-side device is held at VGS = -nbias')
-o.append('* and leaks far less than a single switch with the grounded diode behind it.')
-o.append(dev('XI1', 'dgate', 'late', 'mid', 1, 0.5))
-o.append(dev('XI2', 'mid', 'late', 'nbias', 1, 0.5))
-o.append(pdev('XPM', 'mid', 'late', 'vdd', 0.42, 0.5))
+o.append('* KEEPER CORE')
+o.append('* A beta multiplier in weak inversion, running from power-up in sleep and in use. Its current')
+o.append('* goes as Vt ln 8 over the degeneration, so 60% of that is a triode NMOS whose resistance rises')
+o.append('* with falling mobility, to hold the current flat from -40 to 85 C.')
+o.append(dev('XKN1', 'kn1', 'kn1', 'vss', 8, 4, 1, 'weak inversion at 0.16 uA'))
+o.append(dev('XKN2', 'kn2', 'kn1', 'ksrc', 8, 4, 8, '8 units, Vt ln 8 on ksrc'))
+segments = 7
+for i in range(segments):
+    a = 'ksrc' if i == 0 else f'kr{i}'
+    b = f'kr{i + 1}' if i < segments - 1 else 'kmid'
+    o.append(f"XKR{i + 1} {a} {b} vss sky130_fd_pr__res_high_po_0p35 L={p['rkeep'] / segments:g}"
+             + (f" $ {p['rkeep']:g} um in {segments} strips, 175 kohm" if i == 0 else ''))
+for i in range(4):
+    a = 'kmid' if i == 0 else f'kt{i}'
+    b = f'kt{i + 1}' if i < 3 else 'vss'
+    o.append(dev(f'XKT{i + 1}', a, 'vdd', b, 1, p['lkeep'], 1, '270 kohm in all at 1.8 V' if i == 0 else None))
+o.append(pdev('XKP1', 'kn1', 'kn2', 'vdd', 4, 16, 1, 'long and strongly inverted for matching'))
+o.append(pdev('XKP2', 'kn2', 'kn2', 'vdd', 4, 16, 1))
+o.append(pdev('XKP3', 'vb', 'kn2', 'vdd', 4, 16, 2, '0.31 uA into the stack'))
 o.append('')
-o.append('* JOIN DELAY')
-o.append('* The diode joins nbias only after the iref net has discharged onto it. The NAND drops late')
-o.append('* within the falling en edge, so the hold starts before the diode collapses.')
-o.append(f"XRD en slow vss sky130_fd_pr__res_high_po_0p35 L={p['rdl']:g} $ 72 kohm")
-o.append(dev('XCD', 'vss', 'slow', 'vss', p['cdw'], p['cdl'], 1, '0.35 pF, 15 ns to the NAND threshold'))
-o.append(pdev('XNP1', 'lateb', 'en', 'vdd', 0.42, 0.5))
-o.append(pdev('XNP2', 'lateb', 'slow', 'vdd', 0.42, 0.5))
-o.append(dev('XNN1', 'lateb', 'en', 'stack', 0.42, 0.5))
-o.append(dev('XNN2', 'stack', 'slow', 'vss', 0.42, 0.5))
-o.append(pdev('XLP', 'late', 'lateb', 'vdd', 0.42, 0.5))
-o.append(dev('XLN', 'late', 'lateb', 'vss', 0.42, 0.5))
+o.append('* KEEPER START-UP')
+o.append('* With the core off, kn2 sits near vdd and k at 0 V, so XKU1 holds ky low and XKU3 feeds kn1.')
+o.append('* Once running, kn2 - k is at most 0.26 V, so XKU1 only leaks and XKU3 is off.')
+o.append(dev('XKU1', 'ky', 'kn2', 'k', 0.42, 4))
+o.append(pdev('XKU2', 'ky', 'kn2', 'vdd', 0.42, 8))
+o.append(pdev('XKU3', 'kn1', 'ky', 'vdd', 0.42, 1, 1, '7 to 16 uA at power-up'))
+o.append('')
+o.append('* KEEPER STACK')
+o.append('* Sixteen tail fingers in series carry I/16 at the diode\'s density, so k sits at the')
+o.append('* diode\'s gate voltage. The cascode bias rides on top.')
+o.append(dev('XKV', 'vb', 'vb', 'k', p['wvb'], 0.5, p['nvb'], 'vb about 0.55 V above k'))
+for i in range(16):
+    a = 'k' if i == 0 else f'ks{i}'
+    b = f'ks{i + 1}' if i < 15 else 'vss'
+    o.append(finger(f'XKS{i + 1:02d}', a, 'k', b))
+o.append(dev('XKC', 'vss', 'vb', 'vss', 5, 5, int(p['cvb']), 'vb decoupling, 0.4 pF'))
+
+# SLEEP SWITCHES
+o.append('')
+o.append('* SLEEP SWITCHES')
+o.append('* In sleep the kept voltage k stands on the diode\'s gate, the finger gates and the restore\'s')
+o.append('* mirror, so every node of the wake path starts where the enabled circuit puts it.')
+o.append(dev('XGK', 'k', 'enb', 'g', p['wswitch'], 0.15))
+o.append(dev('XNK', 'k', 'enb', 'ngate', p['wswitch'], 0.15))
+o.append(dev('XMK', 'k', 'enb', 'mn', p['wswitch'], 0.15))
+
+# RESTORE
+o.append('')
+o.append('* RESTORE')
+o.append('* A unity-gain amplifier from the diode\'s gate g to the finger gates ngate. It sources and')
+o.append('* sinks up to its tail current, so it pulls ngate either way at the same rate.')
+o.append('* Dominant pole at ngate, about 0.6 mS into the 1.3 pF of the finger gates. The loop has 20 dB')
+o.append('* at low frequency and crosses unity at 72 MHz with 105 degrees of margin (restore_step, tt).')
+o.append('* Mirror pole at mn, 1 mS into 0.5 pF, about 320 MHz, with its zero at twice that.')
+o.append('* The common source is a node of the pair alone, above 2 GHz.')
+fb = 'fb' if p['probe'] else 'ngate'
+o.append(lvt('XRA', 'mn', 'g', 'cs', p['win'], p['lin'], p['nfin'], 'input, 75 uA a side at tt'))
+o.append(lvt('XRB', 'ngate', fb, 'cs', p['win'], p['lin'], p['nfin'], 'feedback input, matched to XRA'))
+o.append('* The enable is a T. Its middle is grounded in sleep, so the inner switch sees a negative gate')
+o.append('* drive and the pair passes nothing to k. The outer switch has the whole supply across it then,')
+o.append('* and at minimum length it leaked 1.4 uA at ff_hot, so it is 0.35 um long.')
+o.append(pdev('XRS', 'cx', 'enb', 'pd', 20, p['lrs'], p['nrs'], 'enable, 20 mV at 130 uA'))
+o.append(pdev('XRS2', 'cs', 'enb', 'cx', 20, 0.15, 2))
+o.append(dev('XRC', 'cx', 'enb', 'vss', 1, 0.15))
+for i in range(int(p['ntail'])):
+    o.append(pdev(f'XRT{i + 1}', 'pd', 'pt', 'vdd', p['wtail'], 0.5, 1, '17 uA a finger, 151 uA at tt' if i == 0 else None))
+for i in range(int(p['nmirror'])):
+    o.append(finger(f'XRM{i + 1:02d}', 'md', 'mn', 'vss', 'mirror diode, a tail finger, so its gate sits near k' if i == 0 else None))
+for i in range(int(p['nmirror'])):
+    o.append(finger(f'XRO{i + 1:02d}', 'od', 'mn', 'vss', 'mirror output' if i == 0 else None))
+o.append('* The mirror keeps its gates on k in sleep with its drains open, so it carries nothing then.')
+o.append(dev('XRD', 'md', 'en', 'mn', p['wmsw'], 0.15, 1, 'closes the diode'))
+o.append(dev('XRE', 'od', 'en', 'ngate', p['wmsw'], 0.15, 1, 'matched to XRD, so both drains see the same drop'))
+o.append('')
+o.append('* RESTORE TAIL BIAS')
+o.append('* Sixteen fingers in series at the keeper\'s voltage draw I/16, 0.31 uA, through sixteen PMOS')
+o.append('* fingers in series, which set pt for about 15 uA a tail finger. It runs in sleep, so pt is')
+o.append('* ready at wake.')
+for i in range(16):
+    a = 'pt' if i == 0 else f'rp{i}'
+    b = f'rp{i + 1}' if i < 15 else 'vdd'
+    o.append(pdev(f'XRP{i + 1:02d}', a, 'pt', b, p['wstack'], 0.5, 1, 'diode stack' if i == 0 else None))
+for i in range(16):
+    a = 'pt' if i == 0 else f'rn{i}'
+    b = f'rn{i + 1}' if i < 15 else 'vss'
+    o.append(finger(f'XRN{i + 1:02d}', a, 'k', b, 'I/16 from k' if i == 0 else None))
+if p['cpt']:
+    o.append('* The tail fingers\' gate charge moves as they leave triode at wake, and the stack would take')
+    o.append('* a microsecond to restore pt, so a MOS capacitor holds it.')
+    o.append(pdev('XPC', 'vdd', 'pt', 'vdd', 10, 10, p['cpt'], '1.7 pF'))
+if p['probe']:
+    o.append('VPROBE fb ngate dc 0 ac 1 $ loop break for the loop-gain run only; not in the product')
+
+# SINK BIAS
+o.append('')
+o.append('* SINK BIAS')
+o.append('* The buffer and detector sinks, 1.4 pF of gate, hang on ngate through a short poly resistor,')
+o.append('* which keeps their pole apart from the loop\'s. The restore takes their enable kick too.')
+o.append(f"XRI ngate nbias vss sky130_fd_pr__res_high_po_0p35 L={p['riso']:g} $ {p['riso']:g} kohm")
+
+# ENABLE
 o.append('')
 o.append('* ENABLE')
 o.append(dev('XEN', 'tail', 'en', 'rail', p['wen'], 0.15, p['nfen'], '16 ohm, 8 mV at 0.47 mA'))
+
+# UNITS ALWAYS ON
 o.append('')
 o.append('* UNITS ALWAYS ON')
 for i in range(33):
-    o.append(finger(f'XU{i+1:02d}', 'rail', '11 units of 15 uA' if i == 0 else None))
+    o.append(finger(f'XU{i + 1:02d}', 'rail', note='11 units of 15 uA' if i == 0 else None))
 for bit in range(4):
     n = 2 ** bit
     o.append('')
     o.append(f'* AMP{bit}, {n} UNIT' + ('S' if n > 1 else ''))
     for j in range(n):
-        o.append(dev(f'XS{bit}{chr(97+j)}', 'rail', f'amp{bit}', f'leg{bit}', p['wsw'], 0.15, 1,
+        o.append(dev(f'XS{bit}{chr(97 + j)}', 'rail', f'amp{bit}', f'leg{bit}', p['wsw'], 0.15, 1,
                      '0.3 kohm, 4 mV per unit' if (bit == 0) else None))
     for j in range(3 * n):
-        o.append(finger(f'XM{bit}{j+1:02d}', f'leg{bit}'))
+        o.append(finger(f'XM{bit}{j + 1:02d}', f'leg{bit}'))
+
+# KEEP-ALIVE
 o.append('')
 o.append('* KEEP-ALIVE')
-o.append(dev('XK', 'tail', 'nbias', 'vss', p['kw'], p['kl'], 1, '0.3 uA, not switched'))
-o.append('')
-o.append('* NBIAS DECOUPLING')
-o.append('* About 12 pF holds the enable kick on nbias to a few mV. Without it the tail and sink fingers,')
-o.append('* whose drains step up at enable, lift nbias by 50 mV and the tail current doubles for several ns.')
-o.append('* Keep L short, because a long channel cannot deliver its charge within the en edge.')
-o.append('* Fingers 15 um wide draw it as 60 devices, not 180: each drawn finger is a device of its')
-o.append('* own in the extracted core, and each costs simulation time.')
-for i in range(int(p['cbias'])):
-    o.append(dev(f'XC{i+1:02d}', 'vss', 'nbias', 'vss', 15, 2, 15, '3.1 pF at 6.8 fF/um2' if i == 0 else None))
-o.append('.ends vco_tail')
+o.append(dev('XK', 'tail', 'ngate', 'vss', p['kw'], p['kl'], 1, '0.2 uA at ff_hot, not switched'))
+
+o.append(f'.ends {cell}')
 print('\n'.join(o))

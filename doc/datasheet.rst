@@ -22,9 +22,9 @@ mysid-tank is a 2.45 GHz LC VCO macro in SKY130 for the synthesizer of a duty-cy
 
 The core (``vco_core``) contains the pair, the varactor, the bank and the tail, and it is the only drawn part. The coil, buffer and detector are placed outside it in ``vco``. The coil is a lumped model of two 3.25 nH halves with 6.25 ohm each, and its centre tap is a sense node for the detector's replica only.
 
-Every figure in this datasheet names the run that made it and says whether it comes from the extracted core, the schematic or the model. The runs are these:
+Every figure in this datasheet names the run that made it and says whether it comes from the extracted core, the schematic or the model. The extraction holds wiring capacitance only, so the extracted core is the drawn ``vco_core`` with its wiring capacitance and no wire resistance, written "extracted core, capacitance only" below. The runs are these:
 
-- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit bb462c0, on 8 cores (SIGNOFF PASS, 2393 s for the whole of CI). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core, which is the drawn ``vco_core`` with its wiring capacitance, together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core.
+- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit bb462c0, on 8 cores (SIGNOFF PASS, 2393 s for the whole of CI). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core (capacitance only) together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core.
 - The core run is the ``signoff run signoff/core.toml`` of the same CI run (SIGNOFF PASS, copied to ``build/ci/signoff/core``). It holds DRC, LVS, the C-only extraction and the core with the coil at three corners.
 - The model bench at the five corners (``make model``) and the records on the model (``make model-records``) are in Behavioural model and in ``doc/model_records.rst``.
 - The block benches of ``make review`` are recorded in ``doc/design_review.rst`` and ``doc/failures.rst``. Each names its netlist there.
@@ -48,7 +48,7 @@ Pins
    * - en
      - in
      - 0 or vdd
-     - Enable, active high. Low puts the macro to sleep with its bias held.
+     - Enable, active high. Low puts the macro to sleep with its bias kept.
    * - iref
      - in
      - 20 uA
@@ -123,7 +123,7 @@ The benches drive the macro as follows, and its figures hold for these condition
 - band and amp pins through 1 kohm each.
 - vtune through 1 kohm with 10 pF on the pin.
 - 50 fF on each of outp, outn, det and detref. The level ``vco`` adds an estimated 5 fF of wire on each output and 2 fF on each detector pin.
-- A start-up begins from the state after a sleep, with nbias at its held value and a 100 uV differential imbalance (a 10 ps current pulse of 65 aC across the tank at the 50% point of the en edge).
+- A start-up begins from the disabled operating point that the keeper sets, and a 100 uV differential imbalance (a 10 ps current pulse of 65 aC across the tank at the 50% point of the en edge).
 
 Function
 --------
@@ -131,7 +131,7 @@ Function
 Tuning
 ~~~~~~
 
-The varactor's gates are on the tank and its sources, drains and well on vtune, so the frequency rises with vtune over 0.2 to 1.6 V. The tuning span at bank codes 0 and 15 is in Table 1 and Table 2 (``tuning_span``). The range that the bank and vtune cover together at amp code 8 is below (``tune``, sign-off run, extracted core).
+The varactor's gates are on the tank and its sources, drains and well on vtune, so the frequency rises with vtune over 0.2 to 1.6 V. The tuning span at bank codes 0 and 15 is in Table 1 and Table 2 (``tuning_span``). The range that the bank and vtune cover together at amp code 8 is below (``tune``, sign-off run, extracted core, capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -157,12 +157,12 @@ The varactor's gates are on the tank and its sources, drains and well on vtune, 
 
 .. figure:: tuning_curves.png
 
-   Frequency against vtune at each of the 16 band codes at tt, from the Verilog-A model fitted to the extracted core (``make model-records``). The other corners are tabled in ``doc/model_records.rst``.
+   Frequency against vtune at each of the 16 band codes at tt, from the Verilog-A model fitted to the extracted core, capacitance only (``make model-records``). The other corners are tabled in ``doc/model_records.rst``.
 
 Bank
 ~~~~
 
-The bank is one unit cell repeated 1, 2, 4 and 8 times beside a fixed MIM pad of 376 fF a side. Each unit is a 28.5 fF MIM capacitor on each tank side with an NMOS switch between their plates, and an off unit leaves about 7 fF a side on the tank. A higher band code adds capacitance and lowers the frequency. At 0.9 V tuning the steps are 13.8 to 25.7 MHz over the five corners, and 2.45 GHz falls at code 6.3 at tt, 4.1 at ss_cold, 3.5 at ss_hot, 9.5 at ff_hot and 13.9 at sf_cold (``band_sweep``, extracted core, ``make review``). At 85 C, 1.9 V and MIM high, the slowest tank of all, it falls at code 1.4 in the fs corner and 1.6 in the ff corner (same bench). A spare code is left at each end.
+The bank is one unit cell repeated 1, 2, 4 and 8 times beside a fixed MIM pad of 376 fF a side. Each unit is a 28.5 fF MIM capacitor on each tank side with an NMOS switch between their plates, and an off unit leaves about 7 fF a side on the tank. A higher band code adds capacitance and lowers the frequency. At 0.9 V tuning the steps are 13.8 to 25.7 MHz over the five corners, and 2.45 GHz falls at code 6.3 at tt, 4.1 at ss_cold, 3.5 at ss_hot, 9.5 at ff_hot and 13.9 at sf_cold (``band_sweep``, extracted core, capacitance only, ``make review``). At 85 C, 1.9 V and MIM high, the slowest tank of all, it falls at code 1.4 in the fs corner and 1.6 in the ff corner (same bench). A spare code is left at each end.
 
 Amplitude trim
 ~~~~~~~~~~~~~~
@@ -176,11 +176,13 @@ The tail contains eleven units of Iu that are always on and 15 binary units swit
 Enable, sleep and wake
 ~~~~~~~~~~~~~~~~~~~~~~
 
-While en is low the tail blocks iref and isolates the mirror diode from nbias by a split switch whose middle node is pulled to vdd. nbias then holds its voltage on a 12 pF MOS capacitor, and the hold bench counts 14.4 pF on nbias in all. A keep-alive leg of 0.3 uA that en does not switch keeps the tank parked with the PMOS pair conducting. The disable edge kicks nbias down by about as much as the next enable kicks it up, so the two cancel.
+The tail fingers' gates sit on an internal node, ngate, which a keeper holds through sleep and a restore amplifier drives while en is high. The port nbias, which biases the buffer and detector sinks, follows ngate through 50 kohm of poly, so the sinks' own enable kick settles on its side of the resistor and does not reach the tail.
 
-When en rises the iref switch closes onto the isolated diode first, so the charge of the iref net settles there and not on nbias. The diode joins nbias about 15 ns later through an RC delay of 72 kohm of poly and a 0.35 pF MOS capacitor, and the NAND that gates it opens the join at once on the next falling edge. The tail, buffer and detector sinks come on through their own series switches at the edge itself.
+- **Keeper.** A beta multiplier in weak inversion runs from power-up, asleep and awake. With the restore's bias stack it draws about 1 uA (0.69 uA and 0.35 uA at ff_hot). Its 0.31 uA feeds a stack of sixteen tail fingers in series, which sits at the gate voltage of one finger at sixteen times that current, the diode's own density. While en is low that voltage, k, stands on the diode's gate, on ngate and on the restore's mirror through three small switches, and the keep-alive leg on ngate keeps the tank parked with the PMOS pair conducting.
+- **Reference.** iref is blocked while en is low, so the pin draws only leakage and rises to the reference's compliance. At wake the pin's charge lands on the diode's gate, which the diode sinks within a few ns. The diode has a cascode on its drain, so its VDS is near that of the tail fingers.
+- **Restore.** A five-transistor amplifier with a PMOS input pair, biased from the keeper, drives ngate from the diode's gate at unity gain. It draws 151 uA at tt while enabled and nothing in sleep, where its tail switch is a T with a grounded middle so that it leaks nothing into k. It sources and sinks up to its tail current, so it takes up the enable kick on ngate in either direction.
 
-The first enable after power-up starts from nbias at 0 V. It is a cold start, much slower than a wake, and its figure is given under Sleep and wake timing.
+The restore's offset moves the tail current by about 2% per mV, and the enabled and the woken tail carry it alike. The amp trim absorbs it with the mirror's ratio error. The first enable after power-up waits for the keeper, because the restore's tail is biased from it (Sleep and wake timing).
 
 Trim procedure
 --------------
@@ -196,7 +198,7 @@ The trim procedure is the package ``mysid`` (``python/mysid/trim.py``). It runs 
 
 The detector reading is turned into an amplitude by a line of 72.839 mV at 300 mV with a slope of 0.36232, from the detector's block bench at tt. A reading above 135 mV means a tank far over its target, as at cold corners with mid codes, so the amp code is halved and the detector read again. A reading below 10 mV, a failed measurement or a reading still above range at amp code 0 stops the trim with an error that names the step.
 
-The codes that the trim chose in the sign-off run (trim bench, extracted core) are:
+The codes that the trim chose in the sign-off run (trim bench, extracted core, capacitance only) are:
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +243,14 @@ Table 1 holds every row of the specification with its limit and its worst figure
 Sleep and wake timing
 ---------------------
 
-Start-up after a sleep is the ``startup`` row of Table 1 and Table 2, measured after the full trim from the held bias. The hold and the cold start come from the ``nbias_hold`` block bench and the error at wake from the ``wake`` block bench. Both probe the mirror fingers by name, so they run on the schematic.
+Start-up after a sleep is judged by the project's wake rows in Table 1 and Table 2, on the extracted core (capacitance only) at the codes that the trim keeps at each corner (``benches/trimmed_codes.csv``, written by ``make codes``). Every case starts from the disabled operating point that the keeper sets, with nothing forced, or with nbias forced to an edge of the keeper's band:
+
+- ``wake_kept``: the kept state, whose distance from the enabled nbias is the ``keeper_band`` row.
+- ``wake_band_low`` and ``wake_band_high``: nbias 15 mV below and above its enabled value, read from the same run.
+- ``wake_vtune``: the kept state at 0.2 and 1.6 V of tuning.
+- ``wake_short_10`` to ``wake_short_100``: a full start, a sleep of 10, 20, 30 or 100 ns, and a wake, at tt and ss_cold.
+
+The restore and the keeper have block benches of their own (``make review``), on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -250,29 +259,38 @@ Start-up after a sleep is the ``startup`` row of Table 1 and Table 2, measured a
    * - Figure
      - Value
      - Run
-   * - current into nbias while asleep
-     - 0.53 pA at ff_hot, 0.002 pA at tt
-     - ``nbias_hold``, schematic
-   * - droop of nbias after a 10 ms sleep, ff_hot
-     - 0.37 mV, 0.64% of tail current (0.373 mV with gmin raised tenfold)
-     - ``nbias_hold``, schematic
-   * - tail-current error at wake with 100 fF on iref
-     - 0.74% tt, 2.58% ss_cold, 0.56% ss_hot, 0.52% ff_hot, 2.10% sf_cold
-     - ``wake``, schematic
-   * - tail-current error at wake with 1 pF on iref
-     - 12.2% tt, 2.6% ss_cold, 8.9% ss_hot, 14.2% ff_hot, 15.7% sf_cold
-     - ``wake``, schematic
-   * - longest sleep for the 5% wake budget at ff_hot, 100 fF on iref
-     - about 70 ms
-     - worked out from the ``nbias_hold`` and ``wake`` rows above, schematic
+   * - kept ngate against enabled, tail alone
+     - -7.7 to +6.9 mV over the five corners and the 40 crossings
+     - ``restore_step``, schematic
+   * - tail current within 5% after the en edge, kept state and band edges, 100 fF on iref
+     - 8.3 to 10.6 ns at the five corners, 8.1 to 12.0 ns over the 40 crossings (the plan's budget is 2 ns)
+     - ``restore_step``, schematic
+   * - the same with 1 pF on iref
+     - 17.1 to 25.0 ns at the five corners
+     - ``restore_step``, schematic
+   * - the same after a kick of 0.12 pC up and down on ngate
+     - 11.5 to 14.2 ns up, 4.2 to 7.3 ns down, at the five corners
+     - ``restore_step``, schematic
+   * - restore loop: gain at low frequency, unity-gain frequency, phase margin
+     - 18 to 23 dB, 60 to 90 MHz, 103.5 to 106.3 degrees
+     - ``restore_step``, schematic, loop broken at the feedback input, five corners
+   * - restore current while enabled
+     - 151 uA at tt, 111 to 189 uA over the five corners and the 40 crossings
+     - ``restore_step``, schematic
    * - envelope overshoot of its final value after wake, mid codes
-     - 0.33 dB tt, 0.40 dB ss_cold, 0.13 dB ss_hot, 0.15 dB ff_hot, 0.62 dB sf_cold
-     - ``startup_cm``, extracted core
-   * - cold start, first enable after power-up with nbias at 0 V, to the 1 dB band
-     - 856 ns tt, 787 ns ff_hot
-     - ``nbias_hold``, schematic
+     - 3.4 dB tt, 1.5 dB ss_cold, 1.0 dB ss_hot, 4.9 dB ff_hot, 3.9 dB sf_cold
+     - ``startup_cm``, extracted, capacitance only
+   * - detector within 3% after wake, mid codes
+     - 52 to 78 ns at the five corners
+     - ``startup_cm``, extracted, capacitance only
+   * - keeper within 15 mV after vdd rises with en low
+     - 6.5 to 12.9 us (the plan's goal is 100 us)
+     - ``power_up``, schematic
+   * - cold start, en 10 ns after the supply, to the 1 dB band
+     - 5.5 to 11.9 us
+     - ``power_up``, schematic
 
-The longest sleep is stated at ff_hot, where the hold leaks most. At tt the hold bench gives under 0.01 mV of droop per 10 ms, and the longest sleep there was not worked out. The hold bench was not run at ss_cold, ss_hot or sf_cold. The overshoot stays inside the 1 dB band at every corner, so it does not set the start-up time.
+The restore's tail is biased from the keeper, so a cold start waits for the keeper, and the tank then starts as from a wake. A radio should therefore give the macro the keeper's settling time after power-up before the first enable. The cold start is printed and not judged.
 
 Detector readout
 ----------------
@@ -291,7 +309,7 @@ det and detref are DC outputs, and the reading is det minus detref. The detector
      - ``detector_transfer``, schematic, ``make block`` and ``make crossings``
    * - det minus detref within 3% of its value at 80 ns, after enable from sleep
      - after 60 to 78 ns at the five corners
-     - ``startup_cm``, extracted core
+     - ``startup_cm``, extracted core, capacitance only
    * - reading at 300 mV of amplitude
      - 72.8 mV at tt, 67.0 to 79.6 mV over the 40 crossings
      - ``detector_transfer``, schematic, ``make block`` and ``make crossings``
@@ -304,7 +322,7 @@ The reading must be taken with the macro enabled for at least 80 ns, the length 
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is a Leeson estimate from .noise, not a simulated phase noise. ngspice has no periodic noise analysis, so the ``pnoise`` bench takes the noise current across the tank at the enabled operating point, at mid codes, and the tank's parallel loss from an AC run with the pair off. It then applies Leeson's formula with a 300 mV amplitude and the 6.5 nH coil. In the sign-off run (extracted core) the estimate is -109.1 to -111.5 dBc/Hz over the five corners, with a parallel loss of 749 to 774 ohm and a tank Q of 7.5 to 7.7. The figures at each corner are in Table 2. The row is a stretch row of the specification (-105 dBc/Hz) and gates nothing.
+The phase noise at 1 MHz offset is a Leeson estimate from .noise, not a simulated phase noise. ngspice has no periodic noise analysis, so the ``pnoise`` bench takes the noise current across the tank at the enabled operating point, at mid codes, and the tank's parallel loss from an AC run with the pair off. It then applies Leeson's formula with a 300 mV amplitude and the 6.5 nH coil. In the sign-off run (extracted core, capacitance only) the estimate is -109.1 to -111.5 dBc/Hz over the five corners, with a parallel loss of 749 to 774 ohm and a tank Q of 7.5 to 7.7. The figures at each corner are in Table 2. The row is a stretch row of the specification (-105 dBc/Hz) and gates nothing.
 
 Note that the noise is taken at the balanced bias point and not over the cycle, and at mid codes and an assumed 300 mV rather than at the trimmed codes and amplitude.
 
@@ -313,7 +331,7 @@ Behavioural model
 
 ``model/vco_core.va`` is a Verilog-A drop-in for ``vco_core``, compiled by OpenVAF, for records too long for transistors. Each tank side carries a capacitance set by the band bits and a tanh in vtune, and a loss set by the band bits. The pair is a differential current that limits as a tanh, scaled with the tail current, and the tail current is linear in the amp code behind a first-order enable lag. nbias follows the mirror while enabled and holds on its capacitor while asleep.
 
-Its parameters are fitted at each corner by the ``model`` bench, which drives the extracted core with one 2.45 GHz sine across the tank at each band code, at five vtune values and at three amplitudes, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The model and the transistors then run in the whole circuit at all 16 band codes at 0.9 V. The figures below come from ``make model``, which runs that bench at the five corners.
+Its parameters are fitted at each corner by the ``model`` bench, which drives the extracted core (capacitance only) with one 2.45 GHz sine across the tank at each band code, at five vtune values and at three amplitudes, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The model and the transistors then run in the whole circuit at all 16 band codes at 0.9 V. The figures below come from ``make model``, which runs that bench at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -343,12 +361,14 @@ Its parameters are fitted at each corner by the ``model`` bench, which drives th
      - 394 and 377
      - 13.4 and 13.4
 
-The specification holds the frequency error to 0.5% at tt only. The side-by-side speed of the model and the extracted core is in ``doc/model_records.rst``.
+The transistor start-up in this table comes from the model bench's start-up run, which is the trim's step 6 at mid codes (band and amp code 8, 0.9 V) and lasts 110 ns. The ``startup_cm`` block bench starts the same extracted core with the same codes, tuning, 65 aC imbalance and held bias, but lasts 80 ns, and its start-up at mid codes is longer at ss_cold and ss_hot (Design failures, Budgets still missed). Both take start-up as the entry into the 1 dB band of the mean envelope over the last 10 ns of the run, so they judge it against the envelope at different times. We take that as the cause of the difference, but no run of equal length has confirmed it.
+
+The specification holds the frequency error to 0.5% at tt only. The side-by-side speed of the model and the extracted core (capacitance only) at tt is in ``doc/model_records.rst``. It comes from one process that runs 12 points on each in turn (``benches/model_records.py --speed tt``), a step that ``make model-records`` runs alone after the records at the five corners. The model bench's own timing note is not a speed comparison (Design failures, Model bench over its time limit).
 
 Layout
 ------
 
-The core is drawn by ``layout/vco_core.py`` with gdstk into ``build/gds/vco_core.gds`` (``make layout``), and no GDS is committed. It measures 261.9 um along the tank axis by 44.4 um (the bounding box of the GDS from ``make layout``), and the core run reports an area of 11630 um\ :sup:`2`. The NMOS and PMOS pairs are common-centroid quads, the varactor pair is mirrored about the tank axis, and the bank is one mirrored column of unit cells a side with the fixed pads below it. The tail units are interdigitated with dummies at both ends, and the nbias capacitor and the hold switches close the strip. The tank nets run on met4 to the edge where the coil connects, and every port is labelled on metal in the top cell.
+The core is drawn by ``layout/vco_core.py`` with gdstk into ``build/gds/vco_core.gds`` (``make layout``), and no GDS is committed. It measures 261.9 um along the tank axis by 44.4 um (the bounding box of the GDS from ``make layout``), and the core run reports an area of 11630 um\ :sup:`2`. The NMOS and PMOS pairs are common-centroid quads, the varactor pair is mirrored about the tank axis, and the bank is one mirrored column of unit cells a side with the fixed pads below it. The tail units are interdigitated with dummies at both ends. Below them a row of switches, the restore (its input pair in common centroid and its mirror interleaved, each with a dummy at both ends) and the keeper close the strip. The tank nets run on met4 to the edge where the coil connects, and every port is labelled on metal in the top cell.
 
 .. figure:: vco_core_layout.png
 
@@ -384,17 +404,18 @@ Both sign-off runs end in SIGNOFF PASS, and nothing stands on the pending list. 
   - tail droop from 0.4 V to 0.15 V on the tail node, 8.1% at ss_cold against 5% (``tail_ratio``, schematic)
   - bank off state, 110 fF a side at ss_cold and 93 fF at ff_hot against 60 fF (``bank_steps``, schematic)
   - varactor Q, 16.6 to 17.7 at vtune 0.2 V against 30 (``varactor_cv``, schematic)
-  - tank common-mode slew at enable, 2.0 to 4.0 ns against 2 ns (``startup_cm``, extracted core)
-  - detector settling after enable, 60 to 78 ns against 20 ns (``startup_cm``, extracted core)
+  - tank common-mode slew at enable, 2.0 to 4.0 ns against 2 ns (``startup_cm``, extracted core, capacitance only)
+  - detector settling after enable, 60 to 78 ns against 20 ns (``startup_cm``, extracted core, capacitance only)
   - buffer enable switch drop, 139 mV at ss_cold against 20 mV (``buffer_gain``, schematic)
   - pair stack at the balanced point at ss_cold, a margin of -10 mV against +50 mV (``pair_stack``, schematic). The tail sits in triode at balance there, which is accepted and budgeted.
 
-- The envelope overshoots its final value by 0.62 dB at sf_cold against the 0.5 dB at which the enable kick was to be fixed at its cause. A scratch copy of ``startup_cm`` with nbias held by an ideal source, which is not kept, overshot there by 0.72 dB, so the kick is not its cause. The case stays open.
+- After a wake the envelope overshoots its final value by up to 4.9 dB (ff_hot, mid codes), because the tail runs high until the restore settles, about 10 ns. The start-up rows count the overshoot, since the envelope must stay within 1 dB of its final value, and they are met. A peak of the tank above its trimmed amplitude for a few ns after wake was not judged against any limit.
 - The deep n-well NMOS pair, proposed for the stack at ss_cold, is not built.
-- The hold and the wake were run on the schematic only, and the hold at tt and ff_hot only. The longest sleep is therefore stated at ff_hot alone.
+- The restore misses the plan's 2 ns budget (Sleep and wake timing, ``doc/failures.rst``), and stands on the pending list. Its bench, ``restore_step``, and the keeper's ``power_up`` run on the schematic only. The wake rows run the extracted core (capacitance only).
+- Over ten mismatch samples at tt the kept value lies within -5.2 and +6.8 mV of the enabled one, and the restore's offset within -5.1 and +4.4 mV (``restore_step``, schematic). Mismatch was not combined with the other corners, where the kept value already sits up to 7.6 mV from the enabled one, so a sample beyond the keeper's 15 mV band is possible there. The wake rows judge the band's edges, not beyond them.
 - The detector offset was measured on the first circuit only, and mismatch was run only on the trim rows, with ten fixed-seed samples at tt.
 - Only the core is drawn. The coil is a lumped model with no layout, and the buffer and detector are schematics with estimated wire loads. The extraction holds capacitance only. Antenna and density rules were not run on the core.
 - The phase noise is an estimate from .noise, as described above.
 - The trim procedure has run only against ngspice. No interface to a tester is written, and the time that the trim takes in production is not known.
-- Away from 0.9 V the model's frequency differs from the extracted core's by up to 0.64% (band codes 0 to 15 at 0.2 and 1.6 V, tt, ``doc/model_records.rst``), and below amp code 3 the model barely oscillates at ss_cold and ss_hot. Neither was checked against the transistors over the whole range.
+- Away from 0.9 V the model's frequency differs from the extracted core's (capacitance only) by up to 0.64% (band codes 0 to 15 at 0.2 and 1.6 V, tt, ``doc/model_records.rst``), and below amp code 3 the model barely oscillates at ss_cold and ss_hot. Neither was checked against the transistors over the whole range.
 - The tuning curves, the amplitude against amp code, the start-up envelopes and the trim's steps in the plots come from the model. Only its frequency over the 16 band codes at 0.9 V is held to a limit (at tt), and its amplitude and start-up time are compared with the transistors' at mid codes only.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes doc/datasheet_figures.rst from a sign-off run's values.csv:
-python3 doc/datasheet_tables.py build/signoff/vco/spec/values.csv --core build/signoff/core > doc/datasheet_figures.rst"""
+python3 doc/datasheet_tables.py build/signoff/vco/spec/values.csv --config signoff/vco.toml --core build/signoff/core > doc/datasheet_figures.rst"""
 import argparse
 import collections
 import csv
@@ -84,12 +84,15 @@ def netlist_source(run):
     raise FigureError(f"{netlists}: no {CORE_CELL} netlist, so the source of the figures is unknown")
 
 
-def rows_of(config, values, run, own=False):
-    """The [[spec]] rows of a configuration, each with its figures from the run."""
+def rows_of(config, values, run, own=False, own_specs=()):
+    """The [[spec]] rows of a configuration, each with its figures from the run.
+
+    own_specs are the project's own rows beside the locked ones, judged in the same run.
+    """
     corners = [corner["name"] for corner in config.get("corner", [])]
     source = netlist_source(run)
     rows = {}
-    for spec in config.get("spec", []):
+    for spec, spec_own in [(spec, own) for spec in config.get("spec", [])] + [(spec, True) for spec in own_specs]:
         try:
             name, figure = spec["name"], spec["figure"]
         except KeyError as error:
@@ -98,7 +101,7 @@ def rows_of(config, values, run, own=False):
         rows[name] = Row(name=name, about=spec.get("about", ""), unit=spec.get("unit", ""),
                          low=spec.get("min"), high=spec.get("max"), stretch=bool(spec.get("stretch", False)),
                          corners=[] if samples else list(spec.get("corners", corners)), samples=samples,
-                         source="model" if figure.split(".")[0] == "model" else source, own=own)
+                         source="model" if figure.split(".")[0] == "model" else source, own=spec_own)
 
     for name, figures in values.items():
         if name not in rows:
@@ -254,8 +257,8 @@ def document(rows, corners, runs, command):
     if "model" in sources:
         out += ["Model means the Verilog-A model of the core, judged against the transistors.", ""]
     if any(row.own for row in rows):
-        out += ["A limit marked as the project's own comes from the core's configuration, not from",
-                "the specification, and is not locked.", ""]
+        out += ["A limit marked as the project's own comes from a configuration of the project, not",
+                "from the specification, and is not locked.", ""]
     out += limits_table(rows)
     out += ["Each row of Table 2 has the source that Table 1 gives it. A blank cell is a corner",
             "at which the row is not judged.", ""]
@@ -277,6 +280,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's tables from a sign-off run.")
     parser.add_argument("values", help="values.csv of the run, in its spec folder")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "vco.limits.toml"))
+    parser.add_argument("--config", help="the run's own configuration, whose [[spec]] rows are the project's own")
     parser.add_argument("--core", help="folder of the core configuration's run")
     parser.add_argument("--core-config", default=str(ROOT / "signoff" / "core.toml"))
     arguments = parser.parse_args(argv)
@@ -284,7 +288,8 @@ def main(argv=None):
     try:
         values_path = Path(arguments.values)
         run = values_path.parent.parent
-        rows, corners = rows_of(read_config(arguments.limits), read_values(values_path), run)
+        own_specs = read_config(arguments.config).get("spec", []) if arguments.config else []
+        rows, corners = rows_of(read_config(arguments.limits), read_values(values_path), run, own_specs=own_specs)
         runs = [shown(run)]
         if arguments.core:
             core_run = Path(arguments.core)

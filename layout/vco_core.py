@@ -24,16 +24,29 @@ LEG_SWITCH = dict(w=3, l=0.15)
 LEG_SWITCHES = [1, 2, 4, 8]
 ENABLE = dict(w=6, l=0.15, fingers=8)
 KEEP_ALIVE = dict(w=0.42, l=3.3)
-HOLD_CAP = dict(w=15, l=2, fingers=15, count=4)  # diffusion within 15 um of its taps
-HOLD_CAP_ROW = 15                           # fingers a row
-BLOCK = dict(w=2, l=0.5)                    # iref block switch
-ISOLATION = dict(w=1, l=0.5)
-MIDDLE_PULL_UP = dict(w=0.42, l=0.5)
-GATE = dict(w=0.42, l=0.5)                  # NAND and inverter devices
-DELAY_CAP = dict(w=10, l=5)
-SHIFT_RES = 10
-DELAY_RES = 65
-DELAY_SEGMENTS = 3
+BLOCK = dict(w=10, l=0.15)                  # iref block switch, two fingers
+PATH = dict(w=4, l=0.15)                    # diode path, and the restore's drain switches
+CATCH = dict(w=4, l=0.35, lvt=True)
+CATCH_SWITCH = dict(w=2, l=0.15)
+SLEEP = dict(w=1, l=0.15)                   # sleep switches, XRC, the enable complement's PMOS
+INVERTER = dict(w=0.5, l=0.15)
+KEEPER_N = dict(w=8, l=4)                   # XKN1, and each of the eight units of XKN2
+KEEPER_P = dict(w=4, l=16)
+TRIODE = dict(w=1, l=17)
+START_N = dict(w=0.42, l=4)
+START_P = dict(w=0.42, l=8)
+START_PULL = dict(w=0.42, l=1)
+KEEPER_CAP = dict(w=5, l=5)
+KEEPER_RES = 25                             # um a strip
+KEEPER_STRIPS = 7
+STACK = 16                                  # fingers in each series stack
+RESTORE_PAIR = dict(w=5, l=0.35, lvt=True)
+RESTORE_OUTER = dict(w=20, l=0.35, fingers=4)   # XRS
+RESTORE_INNER = dict(w=20, l=0.15, fingers=2)   # XRS2
+RESTORE_TAIL = dict(w=4, l=0.5, fingers=9)
+BIAS_P = dict(w=1, l=0.5)
+BIAS_CAP = dict(w=10, l=10)
+SINK_RES = 2
 
 # LAYERS
 LAYERS = {
@@ -41,7 +54,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "lvtn": (125, 44),
     "boundary": (235, 4),
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -421,8 +434,13 @@ def pads(sheet, y):
 # TAIL
 RAIL_X = [-12.9, -13.8, -14.7, -15.6, -16.5, -17.4]     # met4 risers, left side
 RISER = dict(zip(["rail", "leg0", "leg1", "leg2", "leg3", "ref"], RAIL_X))
+# met4 risers below the mirror rows, one a net
+COLUMN = dict(enb=-4.99, ngate=0.0, cs=2.0, md=5.0, od=6.0, mn=7.0, pd=8.0, pt=9.0, casc=10.0, vb=11.2,
+              cx=12.4, k=13.6, kn2=-18.0, ky=-17.0, kn1=-12.0, kmid=-12.4, ksrc=14.6)
 EN_X = 17.4
-NBIAS_X = 18.5
+NGATE_X = 18.5                              # met2 spine of the finger gates
+STACK_X = -17.6                             # puts XKV's bar under the vb riser
+WELL_X = 15.9                               # right edge of the restore and keeper well
 TAIL_X = 3.0                                # met3 drops from the NMOS pair sources
 TAP_X = (-19.0, -6.0, 6.0, 19.0)
 
@@ -463,10 +481,10 @@ def enable_row(sheet, y):
     sheet.rect("met2", -TAIL_X - 0.25, tail_y - 0.2, keep["strips"][0] + 0.2, tail_y + 0.2)
     sheet.rect("met1", keep["strips"][1] - 0.13, y - 0.75, keep["strips"][1] + 0.13, keep["y1"])
     bx0, by0, bx1, by1 = keep["bars"][0]
-    sheet.rect("met1", bx0, by0, NBIAS_X + 0.2, by1)
-    sheet.via1(NBIAS_X, (by0 + by1) / 2)
+    sheet.rect("met1", bx0, by0, NGATE_X + 0.2, by1)
+    sheet.via1(NGATE_X, (by0 + by1) / 2)
     vss_line(sheet, y - 0.75)
-    return dict(tail_y=tail_y, en_y=en_y, nbias_y=(by0 + by1) / 2)
+    return dict(tail_y=tail_y, en_y=en_y, gate_y=(by0 + by1) / 2)
 
 
 def switch_row(sheet, y):
@@ -508,12 +526,12 @@ def mirror_plan():
     groups = [("rail", ALWAYS_ON)] + [(f"leg{bit}", n) for bit, n in enumerate(LEG_FINGERS)]
     rows = [[] for _ in range(MIRROR_ROWS)]
     middle = MIRROR_ROWS // 2
-    rows[middle] += [("ref", "dgate")] * (DIODE_FINGERS // 2)
+    rows[middle] += [("ref", "g")] * (DIODE_FINGERS // 2)
     singles = []
     turn = 0
     for net, count in groups:
         for _ in range(count // 2):
-            rows[turn % MIRROR_ROWS].append((net, "nbias"))
+            rows[turn % MIRROR_ROWS].append((net, "ngate"))
             turn += 1
         if count % 2:
             singles.append(net)
@@ -542,7 +560,7 @@ def mirror_row(sheet, y, tokens, ends):
     strips, gates = [], []
     if left:
         strips += [left, left, "vss"]
-        gates += [("dummy", left), (left, "nbias")]
+        gates += [("dummy", left), (left, "ngate")]
     else:
         strips += ["vss", "vss"]
         gates += [("dummy", "vss")]
@@ -551,7 +569,7 @@ def mirror_row(sheet, y, tokens, ends):
         gates += [(net, gate), (net, gate)]
     if right:
         strips += [right, right]
-        gates += [(right, "nbias"), ("dummy", right)]
+        gates += [(right, "ngate"), ("dummy", right)]
     else:
         strips += ["vss"]
         gates += [("dummy", "vss")]
@@ -566,7 +584,7 @@ def mirror_row(sheet, y, tokens, ends):
             runs.append([k, k, key])
     x0 = RISER["rail"] + 0.5
     device = sheet.mos(x0, y, w, l, nf, "n", bars=[(a, b, "top") for a, b, _ in runs])
-    assert device["x1"] < NBIAS_X - 0.6, "mirror row too long"
+    assert device["x1"] < NGATE_X - 0.6, "mirror row too long"
 
     order = [net for net in ["rail", "leg0", "leg1", "leg2", "leg3", "ref"] if net in strips]
     track = {net: y + 0.25 + 0.5 * i for i, net in enumerate(order)}
@@ -580,15 +598,15 @@ def mirror_row(sheet, y, tokens, ends):
         sheet.rect("met2", RISER[net] - 0.25, track[net] - 0.15, right_end + 0.2, track[net] + 0.15)
         riser(sheet, net, track[net])
 
-    nbias_y = y + w + 1.1
-    sheet.rect("met2", x0, nbias_y - 0.15, NBIAS_X + 0.16, nbias_y + 0.15)
+    gate_y = y + w + 1.1
+    sheet.rect("met2", x0, gate_y - 0.15, NGATE_X + 0.16, gate_y + 0.15)
     diode_x = None
     for (a, b, key), box in zip(runs, device["bars"]):
         cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
-        if key == "nbias":
+        if key == "ngate":
             sheet.via1(cx, cy)
-            sheet.rect("met2", cx - 0.16, cy, cx + 0.16, nbias_y)
-        elif key == "dgate":
+            sheet.rect("met2", cx - 0.16, cy, cx + 0.16, gate_y)
+        elif key == "g":
             sheet.via1(cx, cy)
             sheet.via2(cx, cy)
             sheet.via3(cx, cy)
@@ -603,146 +621,393 @@ def mirror_row(sheet, y, tokens, ends):
     for sx, net in list(zip(device["strips"], strips))[2::8]:
         if net == "vss":
             sheet.tap(sx - 0.4, y - 0.85, sx + 0.4, y - 0.35, "p")
-    return dict(top=nbias_y + 0.15, diode_x=diode_x, ref_y=track.get("ref"))
+    return dict(top=gate_y + 0.15, diode_x=diode_x, ref_y=track.get("ref"))
 
 
-# SLEEP AND WAKE
-# Each device: (name, kind, size, strip nets, gate net)
-GATES = [
-    ("XB", "n", BLOCK, ("iref", "dgate"), "en"),
-    ("XI1", "n", ISOLATION, ("dgate", "mid"), "late"),
-    ("XI2", "n", ISOLATION, ("mid", "nbias"), "late"),
-    ("XNN1", "n", GATE, ("lateb", "stack"), "en"),
-    ("XNN2", "n", GATE, ("stack", "vss"), "slow"),
-    ("XLN", "n", GATE, ("late", "vss"), "lateb"),
-    ("XPM", "p", MIDDLE_PULL_UP, ("mid", "vdd"), "late"),
-    ("XNP1", "p", GATE, ("lateb", "vdd"), "en"),
-    ("XNP2", "p", GATE, ("lateb", "vdd"), "slow"),
-    ("XLP", "p", GATE, ("late", "vdd"), "lateb"),
+# ROWS OF FINGERS
+def row(sheet, x, y, size, kind, strips, gates, sides=None, bare=()):
+    """Fingers of one size on one diffusion, each strip and gate named by its net.
+
+    Neighbouring gates of one net share a bar, on the side that sides gives for the
+    net (top by default). A bar at either end on the net of the end strip is tied to it."""
+    w, l = size["w"], size["l"]
+    sides = sides or {}
+    runs = []
+    for k, net in enumerate(gates):
+        if runs and runs[-1][2] == net:
+            runs[-1][1] = k
+        else:
+            runs.append([k, k, net])
+    bars = [(a, b, sides.get(net, "top")) for a, b, net in runs]
+    device = sheet.mos(x, y, w, l, len(gates), kind, bars=bars,
+                       bare=[k for k, net in enumerate(strips) if net in bare])
+    device["nets"] = strips
+    device["runs"] = [(net, side, box) for (a, b, net), (_, _, side), box in zip(runs, bars, device["bars"])]
+    for (a, b, net), (_, _, side), box in zip(runs, bars, device["bars"]):
+        for gate, strip in ((0, 0), (len(gates) - 1, len(gates))):
+            if a <= gate <= b and strips[strip] == net:
+                tie(sheet, device, strip, box, side)
+    if size.get("lvt"):
+        sheet.rect("lvtn", x - 0.18, y - 0.18, device["x1"] + 0.18, y + w + 0.18)
+    return device
+
+
+def tie(sheet, device, strip, box, side):
+    """met1 from a strip round to the bar beside it."""
+    sx = device["strips"][strip]
+    if side == "top":
+        sheet.rect("met1", sx - 0.13, device["y1"] - 0.1, sx + 0.13, box[3])
+    else:
+        sheet.rect("met1", sx - 0.13, box[1], sx + 0.13, device["y0"] + 0.1)
+    sheet.rect("met1", min(sx - 0.13, box[0]), box[1], max(sx + 0.13, box[2]), box[3])
+
+
+def track(sheet, device, net, y, reach=()):
+    """met2 along the row at y, on every strip of net, as wide as a via2 landing so that
+    no notch opens between landings. Tracks stand 0.55 apart."""
+    xs = [sx for sx, n in zip(device["strips"], device["nets"]) if n == net]
+    for sx in xs:
+        sheet.via1(sx, y)
+    xs += list(reach)
+    sheet.rect("met2", min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
+
+
+def line(sheet, device, net, reach=()):
+    """met1 joining the bars of net, out to reach; returns its centre."""
+    boxes = [box for n, _, box in device["runs"] if n == net]
+    xs = [b[0] for b in boxes] + [b[2] for b in boxes] + [x + sign * 0.16 for x in reach for sign in (-1, 1)]
+    y0, y1 = boxes[0][1], boxes[0][3]
+    sheet.rect("met1", min(xs), y0, max(xs), y1)
+    return (y0 + y1) / 2
+
+
+def strap(sheet, device, net, y):
+    """met1 from every strip of net to a supply line at y."""
+    for sx, n in zip(device["strips"], device["nets"]):
+        if n == net:
+            sheet.rect("met1", sx - 0.13, min(y, device["y0"]), sx + 0.13, max(y, device["y1"]))
+
+
+def vdd_line(sheet, y, taps):
+    """met1 supply line with its well taps, tied to both vdd rails."""
+    sheet.rect("met1", -VDD_RAIL[1] + 0.2, y, VDD_RAIL[1] - 0.2, y + 0.3)
+    for x in (-(VDD_RAIL[0] + VDD_RAIL[1]) / 2, (VDD_RAIL[0] + VDD_RAIL[1]) / 2):
+        sheet.via1(x, y + 0.15)
+    for x in taps:
+        sheet.tap(x - 0.4, y - 0.1, x + 0.4, y + 0.4, "n")
+
+
+class Risers:
+    """met4 risers, one a net, each at the x its table gives."""
+
+    def __init__(self, sheet, x):
+        self.sheet, self.x, self.ys = sheet, dict(x), {}
+
+    def join(self, net, y, bottom=4):
+        """Stack from layer bottom up to the riser at y; bottom 4 only marks a reach."""
+        self.sheet.stack(self.x[net], y, bottom, 4)
+        self.ys.setdefault(net, []).append(y)
+
+    def draw(self):
+        for net, ys in self.ys.items():
+            x = self.x[net]
+            self.sheet.rect("met4", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
+
+
+# SWITCHES
+# Each group: kind, size, strip nets, gate net; one bar under its fingers
+SWITCHES = [
+    ("n", BLOCK, ("iref", "g", "iref"), "en"),     # XB
+    ("n", PATH, ("g", "casc"), "en"),              # XPATH
+    ("n", CATCH_SWITCH, ("cd", "vss"), "en"),      # XCS
+    ("n", INVERTER, ("enb", "vss"), "en"),         # XIN
+    ("n", SLEEP, ("mn", "k", "g"), "enb"),         # XMK, XGK
+    ("n", SLEEP, ("k", "ngate"), "enb"),           # XNK
+    ("n", PATH, ("md", "mn"), "en"),               # XRD
+    ("n", PATH, ("od", "ngate"), "en"),            # XRE
+    ("n", SLEEP, ("cx", "vss"), "enb"),            # XRC
+    ("p", SLEEP, ("enb", "vdd"), "en"),            # XIP
+    ("p", CATCH, ("cd", "iref"), "k"),             # XCA
 ]
-CHANNEL = ["en", "dgate", "nbias", "mid", "late", "lateb", "stack", "slow"]
-N_START, P_START, DEVICE_PITCH = -19.5, 9.6, 2.2
+CHANNEL = ["enb", "mn", "md", "od", "cx", "casc", "cd", "ngate", "en", "iref", "g", "k"]
+SWITCH_START = -19.5
 
 
-def sleep_logic(sheet, top, diode_x):
-    """One row of single-finger devices over a met3 channel, then the poly resistors and the delay capacitor."""
-    track = {net: top - 3.6 - 0.9 * i for i, net in enumerate(CHANNEL)}
+def switches(sheet, top, risers):
+    """One row of small devices hanging from top over a met3 channel, with the block
+    switch's nets below its long fingers."""
+    level = {net: top - 5.4 - 0.9 * i for i, net in enumerate(CHANNEL)}
     reach = {net: [] for net in CHANNEL}
     vss_y, vdd_y = top + 0.45, top + 1.25
 
-    def drop(net, x, y):
+    def drop(net, x, y, shift=0.0):
         sheet.via1(x, y)
-        sheet.rect("met2", x - 0.16, track[net], x + 0.16, y)
-        sheet.via2(x, track[net])
-        reach[net].append(x)
+        sheet.rect("met2", x - 0.16, min(y, level[net]), x + 0.16, max(y, level[net]))
+        sheet.via2(x + shift, level[net])
+        reach[net].append(x + shift)
 
-    n_x, p_x = N_START, P_START
-    for name, kind, size, nets, gate in GATES:
-        if kind == "n":
-            x0, n_x = n_x, n_x + DEVICE_PITCH
-        else:
-            x0, p_x = p_x, p_x + DEVICE_PITCH
-        y0 = top - size["w"]
-        device = sheet.mos(x0, y0, size["w"], size["l"], 1, kind, bars=[(0, 0, "bottom")])
-        for sx, net in zip(device["strips"], nets):
+    x, well = SWITCH_START, None
+    for kind, size, nets, gate in SWITCHES:
+        if kind == "p" and well is None:
+            well, n_end = x + 0.3, x - 1.4
+            x += 1.3
+        w = size["w"]
+        y0 = top - w
+        device = row(sheet, x, y0, size, kind, list(nets), [gate] * (len(nets) - 1), sides={gate: "bottom"})
+        # strips 0.48 apart: the outer via2 step outwards, so that a drop passing them keeps
+        # its space, and the middle strip's net runs lowest
+        strips = device["strips"]
+        for sx, net in zip(strips, nets):
             if net == "vss":
                 sheet.rect("met1", sx - 0.13, y0, sx + 0.13, vss_y + 0.3)
             elif net == "vdd":
-                sheet.via1(sx, y0 + size["w"] / 2)
-                sheet.rect("met2", sx - 0.16, y0 + size["w"] / 2, sx + 0.16, vdd_y + 0.3)
-            elif net == "iref":
-                sheet.label("met1", "iref", sx, y0 + size["w"] / 2)
+                sheet.via1(sx, y0 + w / 2)
+                sheet.rect("met2", sx - 0.16, y0 + w / 2, sx + 0.16, vdd_y + 0.3)
             else:
-                drop(net, sx, y0 + size["w"] / 2)
+                drop(net, sx, y0 + w / 2, {strips[0]: -0.1, strips[-1]: 0.1}.get(sx, 0.0))
+            if net == "iref" and sx == strips[0]:
+                sheet.label("met1", "iref", sx, y0 + w / 2)
         bx0, by0, bx1, by1 = device["bars"][0]
-        gx = x0 + 2 * SD + size["l"] + 0.42
+        gx = device["x1"] + 0.5
         sheet.rect("met1", bx0, by0, gx + 0.16, by1)
         drop(gate, gx, (by0 + by1) / 2)
+        x = device["x1"] + 1.4
 
-    # wells, taps and supplies
-    sheet.tap(P_START - 1.0, top - 0.42, P_START - 0.5, top, "n")
-    sheet.via1(P_START - 0.75, top - 0.21)
-    sheet.rect("met2", P_START - 0.91, top - 0.21, P_START - 0.59, vdd_y + 0.3)
-    sheet.rect("nwell", P_START - 1.25, top - 1.0, p_x - DEVICE_PITCH + 1.7, top + 0.3)
-    sheet.rect("met2", -VDD_RAIL[1], vdd_y, p_x - DEVICE_PITCH + 1.3, vdd_y + 0.3)
-    vss_line(sheet, vss_y, taps=(-20.1 + 0.6, N_START + 6 * DEVICE_PITCH - 0.2))
+    # well, taps and supplies
+    deepest = max(size["w"] for kind, size, _, _ in SWITCHES if kind == "p")
+    sheet.tap(well - 0.25, top - 0.42, well + 0.25, top, "n")
+    sheet.via1(well, top - 0.21)
+    sheet.rect("met2", well - 0.16, top - 0.21, well + 0.16, vdd_y + 0.3)
+    sheet.rect("nwell", well - 0.5, top - deepest - 0.4, x + 0.3, top + 0.3)
+    sheet.rect("met2", -VDD_RAIL[1], vdd_y, x, vdd_y + 0.3)
+    vss_line(sheet, vss_y, taps=(SWITCH_START, (SWITCH_START + n_end) / 2, n_end))
 
-    # resistors: level shift, then the two halves of the delay resistor in series
-    shift_y = track["slow"] - 2.2
-    left, right = sheet.resistor(RISER["ref"] - 1.08, shift_y, SHIFT_RES)
-    sheet.via1(*left)
-    sheet.via2(*left)
-    sheet.via3(*left)
-    drop_up = [("dgate", right)]
-    segment = snap(DELAY_RES / DELAY_SEGMENTS)
-    lengths = [segment] * (DELAY_SEGMENTS - 1) + [snap(DELAY_RES - segment * (DELAY_SEGMENTS - 1))]
-    ends = []
-    for k, length in enumerate(lengths):
-        y = shift_y - 2.4 * (k + 1)
-        ends.append(sheet.resistor(RISER["ref"] - 1.08, y, length))
-    for k in range(DELAY_SEGMENTS - 1):
-        side = 0 if k % 2 == 0 else 1
-        (x_a, y_a), (x_b, y_b) = ends[k][side], ends[k + 1][side]
-        sheet.rect("met1", x_a - 0.15, y_b, x_a + 0.15, y_a)
-    first = ends[0][1]
-    last = ends[-1][0 if DELAY_SEGMENTS % 2 == 1 else 1]
-    drop_up.append(("en", first))
-    jog = (last[0] + 1.8, last[1])
-    sheet.rect("met1", last[0], last[1] - 0.145, jog[0] + 0.16, last[1] + 0.145)
-    drop_up.append(("slow", jog))
-    for net, (x, y) in drop_up:
-        sheet.via1(x, y)
-        sheet.rect("met2", x - 0.16, y, x + 0.16, track[net])
-        sheet.via2(x, track[net])
-        reach[net].append(x)
-
-    # delay capacitor, gate on slow
-    cap_top = track["slow"] - 1.5
-    cap_x = first[0] + 3.5
-    cap = sheet.mos(cap_x, cap_top - DELAY_CAP["w"], DELAY_CAP["w"], DELAY_CAP["l"], 1, "n")
-    bx0, by0, bx1, by1 = cap["bars"][0]
-    cx = (bx0 + bx1) / 2
-    sheet.via1(cx, (by0 + by1) / 2)
-    sheet.rect("met2", cx - 0.16, (by0 + by1) / 2, cx + 0.16, track["slow"])
-    sheet.via2(cx, track["slow"])
-    reach["slow"].append(cx)
-    bottom = min(cap["y0"], shift_y - 2.4 * DELAY_SEGMENTS - 1.0) - 0.9
-    for sx in cap["strips"]:
-        sheet.rect("met1", sx - 0.13, bottom, sx + 0.13, cap["y0"])
-    vss_line(sheet, bottom)
+    # sink resistor XRI, nbias at its left end
+    (left_x, left_y), (right_x, right_y) = sheet.resistor(x + 2.0, top - 2.0, SINK_RES)
+    sheet.label("met1", "nbias", left_x, left_y)
+    drop("ngate", right_x, right_y)
 
     # channel
-    reach["en"].append(EN_X)
-    reach["dgate"].append(diode_x)
-    reach["nbias"].append(NBIAS_X)
-    sheet.via3(EN_X, track["en"])
-    sheet.via3(diode_x, track["dgate"])
-    sheet.via2(NBIAS_X, track["nbias"])
+    for net in CHANNEL:
+        if net in risers.x:
+            reach[net].append(risers.x[net])
+            risers.join(net, level[net], 3)
+    reach["ngate"].append(NGATE_X)
+    sheet.via2(NGATE_X, level["ngate"])
     for net, xs in reach.items():
-        sheet.rect("met3", min(xs) - 0.25, track[net] - 0.25, max(xs) + 0.25, track[net] + 0.25)
-    return dict(bottom=bottom, en_y=track["en"], dgate_y=track["dgate"], ref_y=shift_y, nbias_y=track["nbias"])
+        sheet.rect("met3", min(xs) - 0.25, level[net] - 0.25, max(xs) + 0.25, level[net] + 0.25)
+    return dict(bottom=level[CHANNEL[-1]] - 0.25, ngate_y=level["ngate"])
 
 
-# NBIAS HOLD CAPACITORS
-def hold_caps(sheet, top):
-    w, l = HOLD_CAP["w"], HOLD_CAP["l"]
-    total = HOLD_CAP["fingers"] * HOLD_CAP["count"]
-    rows = math.ceil(total / HOLD_CAP_ROW)
-    y = top
-    for r in range(rows):
-        nf = min(HOLD_CAP_ROW, total - r * HOLD_CAP_ROW)
-        width = nf * (l + SD) + SD
-        y = y - w - 0.67 - 1.25
-        device = sheet.mos(-width / 2 - 0.5, y, w, l, nf, "n")
-        for sx in device["strips"]:
-            sheet.rect("met1", sx - 0.13, y - 0.75, sx + 0.13, y)
-        bx0, by0, bx1, by1 = device["bars"][0]
-        sheet.rect("met1", bx0, by0, NBIAS_X + 0.2, by1)
-        sheet.via1(NBIAS_X, (by0 + by1) / 2)
-        vss_line(sheet, y - 0.75, taps=(-19.0, 19.0))
-        for sx in device["strips"][3::5]:
-            sheet.tap(sx - 0.4, y - 0.85, sx + 0.4, y - 0.35, "p")
+# RESTORE
+MIRROR_ORDER = "MOOMMOOMMOOMMOOM"           # XRM and XRO pairs on shared drains, common centroid
+PAIR_ORDER = "ABABABABBABABABA"             # XRA and XRB pairs on shared drains, common centroid
+ROW_X = -19.6
+
+
+def restore_mirror(sheet, y, risers):
+    """XRM and XRO interleaved with a dummy at each end, then the cascodes XC1-4."""
+    strips, gates = ["vss", "vss"], ["vss"]
+    for unit in MIRROR_ORDER:
+        strips += ["md" if unit == "M" else "od", "vss"]
+        gates += ["mn", "mn"]
+    strips.append("vss")
+    gates.append("vss")
+    mirror = row(sheet, ROW_X, y, MIRROR, "n", strips, gates)
+    cascode = row(sheet, mirror["x1"] + 0.7, y, MIRROR, "n", ["ref", "casc"] * 2 + ["ref"], ["vb"] * 4)
+
+    for i, (device, net) in enumerate([(mirror, "md"), (mirror, "od"), (cascode, "ref"), (cascode, "casc")]):
+        track(sheet, device, net, y + 0.5 + 0.55 * i, reach=[risers.x[net]])
+        risers.join(net, y + 0.5 + 0.55 * i, 2)
+    mn_y = line(sheet, mirror, "mn")
+    risers.join("mn", mn_y, 1)
+    sheet.label("met1", "mn", risers.x["mn"], mn_y)
+    risers.join("vb", line(sheet, cascode, "vb", reach=[risers.x["vb"]]), 1)
+
+    strap(sheet, mirror, "vss", y - 0.75)
+    vss_line(sheet, y - 0.75, taps=(-19.0, mirror["x1"] + 0.1, 19.0))
     return y - 0.85
+
+
+def restore_pair(sheet, top, risers):
+    """XRA and XRB in one lvt row, with the tail fingers XRT beside it; vdd line below."""
+    w = RESTORE_PAIR["w"]
+    y = top - w - 0.67
+    strips, gates = ["cs", "cs"], ["cs"]
+    for unit in PAIR_ORDER:
+        strips += ["mn" if unit == "A" else "ngate", "cs"]
+        gates += ["g", "g"] if unit == "A" else ["ngate", "ngate"]
+    strips.append("cs")
+    gates.append("cs")
+    pair = row(sheet, ROW_X, y, RESTORE_PAIR, "p", strips, gates, sides={"ngate": "bottom", "cs": "bottom"})
+    nf = RESTORE_TAIL["fingers"]
+    tail = row(sheet, pair["x1"] + 0.65, y, RESTORE_TAIL, "p", ["vdd", "pd"] * ((nf + 1) // 2), ["pt"] * nf)
+
+    for device, net, ty in ((pair, "cs", y + 0.5), (pair, "mn", y + 1.05), (pair, "ngate", y + 1.6), (tail, "pd", y + 0.5)):
+        track(sheet, device, net, ty, reach=[risers.x[net]])
+        risers.join(net, ty, 2)
+    for net, reach in (("g", [risers.x["g"]]), ("ngate", [])):
+        line_y = line(sheet, pair, net, reach=reach)
+        risers.join(net, line_y, 1)
+        sheet.label("met1", net, risers.x[net], line_y)
+    risers.join("pt", line(sheet, tail, "pt"), 1)
+
+    vdd_y = y - 1.25
+    strap(sheet, tail, "vdd", vdd_y)
+    vdd_line(sheet, vdd_y, taps=(-19.0, -6.0, 6.0, 14.5))
+    return dict(y=y, vdd_y=vdd_y)
+
+
+def restore_tail(sheet, top, risers):
+    """The enable T turned on its side, inner switch XRS2 over outer XRS with both bars up
+    the left side on the enb riser, and the PMOS bias stack XRP beside them."""
+    left = risers.x["enb"] + 0.485
+    y = top - 0.5
+    for size, nets in ((RESTORE_INNER, ["cx", "cs", "cx"]), (RESTORE_OUTER, ["pd", "cx", "pd", "cx", "pd"])):
+        nf = size["fingers"]
+        y -= nf * (size["l"] + SD) + SD
+        switch = sheet.rotated(lambda s: s.mos(0, 0, size["w"], size["l"], nf, "p"), left + size["w"], y)
+        for strip, net in zip(switch["strips"], nets):
+            risers.join(net, y + strip, 1)
+        bx0, by0, bx1, by1 = switch["bars"][0]
+        risers.join("enb", y + (bx0 + bx1) / 2, 1)
+        y -= 0.7
+
+    base = y + 0.7
+    inner = [f"rp{k}" for k in range(1, STACK)]
+    stack = row(sheet, ROW_X, base, BIAS_P, "p", ["pt"] + inner + ["vdd"], ["pt"] * STACK,
+                sides={"pt": "bottom"}, bare=inner)
+    strap(sheet, stack, "vdd", top + 0.15)
+    risers.join("pt", line(sheet, stack, "pt", reach=[risers.x["pt"]]), 1)
+    return base - 0.7
+
+
+# KEEPER
+def keeper_pmos(sheet, top, risers):
+    """Start-up devices and the restore's MOS capacitor under a vdd line, then the
+    mirror XKP1-3 as two rows about a second vdd line, XKP3's fingers on the diagonal."""
+    tops = top - 0.5                        # device tops under the line
+    vdd_line(sheet, top, taps=(-19.0, -14.0, 1.0, 14.0))
+
+    # start-up and capacitor, bars below
+    start = row(sheet, ROW_X, tops - START_P["w"], START_P, "p", ["ky", "vdd"], ["kn2"], sides={"kn2": "bottom"})
+    pull = row(sheet, start["x1"] + 0.64, tops - START_PULL["w"], START_PULL, "p", ["kn1", "vdd"], ["ky"],
+               sides={"ky": "bottom"})
+    cap = row(sheet, pull["x1"] + 0.74, tops - BIAS_CAP["w"], BIAS_CAP, "p", ["vdd"] * 3, ["pt"] * 2,
+              sides={"pt": "bottom"})
+    for device in (start, pull, cap):
+        strap(sheet, device, "vdd", top + 0.15)
+    middle = tops - START_P["w"] / 2
+    track(sheet, start, "ky", middle, reach=[risers.x["ky"]])
+    track(sheet, pull, "kn1", middle, reach=[risers.x["kn1"]])
+    risers.join("ky", middle, 2)
+    risers.join("kn1", middle, 2)
+    risers.join("kn2", line(sheet, start, "kn2"), 1)
+    bx0, by0, bx1, by1 = pull["bars"][0]
+    gx, gy = (bx0 + bx1) / 2, (by0 + by1) / 2
+    sheet.via1(gx, gy)
+    sheet.rect("met2", risers.x["ky"] - 0.16, gy - 0.15, gx + 0.16, gy + 0.15)
+    sheet.rect("met2", risers.x["ky"] - 0.16, gy, risers.x["ky"] + 0.16, middle)
+    risers.join("pt", line(sheet, cap, "pt"), 1)
+
+    # mirror, bars outside
+    w = KEEPER_P["w"]
+    upper = cap["y0"] - 1.64 - w
+    lower = upper - 1.75 - w
+    first = row(sheet, ROW_X, upper, KEEPER_P, "p", ["kn1", "vdd", "vb"], ["kn2"] * 2)
+    second = row(sheet, ROW_X, lower, KEEPER_P, "p", ["vb", "vdd", "kn2"], ["kn2"] * 2, sides={"kn2": "bottom"})
+    for device, net, ty in ((first, "kn1", upper + 0.5), (first, "vb", upper + 1.05),
+                            (second, "vb", lower + 0.5), (second, "kn2", lower + 1.05)):
+        track(sheet, device, net, ty, reach=[risers.x[net]])
+        risers.join(net, ty, 2)
+    risers.join("kn2", line(sheet, first, "kn2"), 1)
+    risers.join("kn2", line(sheet, second, "kn2"), 1)
+    vdd_y = upper - 1.25
+    strap(sheet, first, "vdd", vdd_y + 0.15)
+    strap(sheet, second, "vdd", vdd_y + 0.15)
+    vdd_line(sheet, vdd_y, taps=(-19.0, -6.0, 6.0, 14.5))
+    return lower - 0.4
+
+
+def keeper_nmos(sheet, top, risers):
+    """XKN2's eight units, then XKN1 with the start-up pull-down and the vb capacitor,
+    then one row for XKV, XKS01-16 and XRN01-16 back to back, and the triode stack."""
+    vss_line(sheet, top - 0.4, taps=(-19.0, -6.0, 6.0, 19.0))
+    w = KEEPER_N["w"]
+    y = top - 0.8 - 0.67 - w
+    units = row(sheet, ROW_X, y, KEEPER_N, "n", ["ksrc", "kn2"] * 4 + ["ksrc"], ["kn1"] * 8)
+    for net, ty in (("kn2", y + 0.5), ("ksrc", y + 1.05)):
+        track(sheet, units, net, ty, reach=[risers.x[net]])
+        risers.join(net, ty, 2)
+    risers.join("kn1", line(sheet, units, "kn1"), 1)
+
+    # XKU1, XKN1, XKC on one vss line
+    y -= 0.45 + 0.67 + w
+    start = row(sheet, ROW_X, y, START_N, "n", ["ky", "k"], ["kn2"])
+    diode = row(sheet, start["x1"] + 0.64, y, KEEPER_N, "n", ["kn1", "vss"], ["kn1"])
+    cap = row(sheet, 0.5, y, KEEPER_CAP, "n", ["vss"] * 3, ["vb"] * 2)
+    middle = y + START_N["w"] / 2
+    track(sheet, start, "ky", middle, reach=[risers.x["ky"]])
+    track(sheet, start, "k", middle, reach=[risers.x["k"]])
+    risers.join("ky", middle, 2)
+    risers.join("k", middle, 2)
+    risers.join("kn2", line(sheet, start, "kn2"), 1)
+    risers.join("kn1", line(sheet, diode, "kn1"), 1)
+    risers.join("vb", line(sheet, cap, "vb", reach=[risers.x["vb"]]), 1)
+    for device in (diode, cap):
+        strap(sheet, device, "vss", y - 0.75)
+    vss_line(sheet, y - 0.75, taps=(-19.0, -6.0, 14.0, 19.0))
+
+    # pt rn1..rn15 vss ks15..ks1 k vb k vb k, gates on k but XKV's four on vb
+    y -= 0.95 + 0.67 + 0.1 + MIRROR["w"]
+    inner = [f"rn{k}" for k in range(1, STACK)] + [f"ks{k}" for k in range(1, STACK)]
+    strips = ["pt"] + inner[:STACK - 1] + ["vss"] + inner[STACK - 1:][::-1] + ["k", "vb", "k", "vb", "k"]
+    stacks = row(sheet, STACK_X, y, MIRROR, "n", strips, ["k"] * 2 * STACK + ["vb"] * 4, bare=inner)
+    # XKS01's gate drops to the k track beside XKV, whose bar is too near for a met1 tie
+    jog = stacks["strips"][2 * STACK] - 1.0
+    for net, ty in (("pt", y + 0.5), ("k", y + 1.05), ("vb", y + 1.6)):
+        track(sheet, stacks, net, ty, reach=[risers.x[net]] + ([jog] if net == "k" else []))
+        risers.join(net, ty, 2)
+    gate_y = line(sheet, stacks, "k")
+    sheet.via1(jog, gate_y)
+    sheet.rect("met2", jog - 0.16, y + 1.05, jog + 0.16, gate_y)
+    risers.join("vb", line(sheet, stacks, "vb"), 1)
+    sheet.label("met2", "k", jog, y + 1.05)
+    strap(sheet, stacks, "vss", y - 0.75)
+    vss_line(sheet, y - 0.75, taps=(-19.0, -6.0, 14.0, 19.0))
+
+    # triode stack, gates on vdd, in two rows joined on met2 at kt2
+    upper = y - 0.95 - 0.67 - 0.1 - TRIODE["w"]
+    lower = upper - 2.1
+    first = row(sheet, ROW_X, upper, TRIODE, "n", ["kmid", "kt1", "kt2"], ["vdd"] * 2, bare=["kt1"])
+    second = row(sheet, ROW_X, lower, TRIODE, "n", ["vss", "kt3", "kt2"], ["vdd"] * 2, bare=["kt3"])
+    joint = first["strips"][2]
+    sheet.via1(joint, upper + 0.5)
+    sheet.via1(joint, lower + 0.5)
+    sheet.rect("met2", joint - 0.16, lower + 0.5, joint + 0.16, upper + 0.5)
+    rail = (VDD_RAIL[0] + VDD_RAIL[1]) / 2
+    for device in (first, second):
+        sheet.via1(rail, line(sheet, device, "vdd", reach=[rail]))
+    track(sheet, first, "kmid", upper + 0.5, reach=[risers.x["kmid"]])
+    risers.join("kmid", upper + 0.5, 2)
+    strap(sheet, second, "vss", lower - 0.75)
+    vss_line(sheet, lower - 0.75, taps=(-6.0, 6.0, 19.0))
+    return lower - 0.85
+
+
+def keeper_resistor(sheet, top, risers):
+    """XKR1-7 as one meander of straight strips, ksrc at the top right, kmid at the bottom left."""
+    right = risers.x["ksrc"]
+    x = right - KEEPER_RES - 3.08
+    ys = [top - 1.5 - 2.4 * k for k in range(KEEPER_STRIPS)]
+    ends = [sheet.resistor(x, y, KEEPER_RES) for y in ys]
+    for k in range(KEEPER_STRIPS - 1):
+        side = 0 if k % 2 == 0 else 1
+        (x_a, y_a), (_, y_b) = ends[k][side], ends[k + 1][side]
+        sheet.rect("met1", x_a - 0.145, y_b, x_a + 0.145, y_a)
+    risers.join("ksrc", ys[0], 1)
+    risers.join("kmid", ys[-1], 1)
+    return ys[-1] - 1.5
 
 
 # CORE
@@ -750,7 +1015,6 @@ def build():
     library = gdstk.Library()
     cell = library.new_cell("vco_core")
     sheet = Sheet(cell)
-    risers = {net: [] for net in list(RISER) + ["en", "dgate"]}
 
     # top down: PMOS pair, varactor, bank, pads, NMOS pair, tail
     top_edge = 0.0
@@ -773,8 +1037,9 @@ def build():
     # tail
     enable_y = nmos["lower"] - 8.1
     enable = enable_row(sheet, enable_y)
-    risers["rail"].append(enable_y + ENABLE["w"] - 1.0)
-    risers["en"].append(enable["en_y"])
+    risers = Risers(sheet, {**RISER, **COLUMN, "en": EN_X})
+    risers.join("rail", enable_y + ENABLE["w"] - 1.0)
+    risers.join("en", enable["en_y"])
     for x, cy in nmos["buses"]:
         x -= 0.16 if x > 0 else -0.16
         sheet.via1(x, cy)
@@ -787,33 +1052,32 @@ def build():
     switch_y = enable_y - 5.12 - 0.75
     switch_row(sheet, switch_y)
     for i, net in enumerate(["rail", "leg0", "leg1", "leg2", "leg3"]):
-        risers[net].append(switch_y + 0.35 + 0.6 * i)
+        risers.join(net, switch_y + 0.35 + 0.6 * i)
 
-    diode_x = None
     mirror_y = switch_y - MIRROR["w"] - 3.25
     for tokens, ends in mirror_plan():
-        row = mirror_row(sheet, mirror_y, tokens, ends)
+        mirror = mirror_row(sheet, mirror_y, tokens, ends)
         for i, net in enumerate(n for n in RISER if n in {t[0] for t in tokens} | set(ends)):
-            risers[net].append(mirror_y + 0.25 + 0.5 * i)
-        if row["diode_x"] is not None:
-            diode_x = row["diode_x"]
-            risers["dgate"].append(mirror_y + MIRROR["w"] + 0.485)
+            risers.join(net, mirror_y + 0.25 + 0.5 * i)
+        if mirror["diode_x"] is not None:
+            risers.x["g"] = mirror["diode_x"]
+            risers.join("g", mirror_y + MIRROR["w"] + 0.485)
         last_mirror = mirror_y
         mirror_y -= MIRROR["w"] + 2.5
 
-    logic = sleep_logic(sheet, last_mirror - 2.8, diode_x)
-    risers["en"].append(logic["en_y"])
-    risers["dgate"].append(logic["dgate_y"])
-    risers["ref"].append(logic["ref_y"])
-    bottom = hold_caps(sheet, logic["bottom"] - 0.4)
-    bottom_edge = bottom - 0.6
+    # restore
+    bank = switches(sheet, last_mirror - 2.4, risers)
+    sheet.rect("met2", NGATE_X - 0.16, bank["ngate_y"], NGATE_X + 0.16, enable["gate_y"])
+    mirror_bottom = restore_mirror(sheet, bank["bottom"] - 7.3, risers)
+    pair = restore_pair(sheet, mirror_bottom - 0.35, risers)
+    restore_bottom = restore_tail(sheet, pair["vdd_y"], risers)
 
-    # met4 risers and the nbias spine
-    for net, ys in risers.items():
-        x = {"en": EN_X, "dgate": diode_x}.get(net, RISER.get(net))
-        sheet.rect("met4", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
-    sheet.rect("met2", NBIAS_X - 0.16, bottom + 1.0, NBIAS_X + 0.16, enable["nbias_y"])
-    sheet.label("met2", "nbias", NBIAS_X, enable["nbias_y"])
+    # keeper, its PMOS in the restore's well
+    well_bottom = keeper_pmos(sheet, restore_bottom - 0.5, risers)
+    sheet.rect("nwell", ROW_X - 0.4, well_bottom, WELL_X, pair["y"] + RESTORE_PAIR["w"] + 0.4)
+    bottom = keeper_resistor(sheet, keeper_nmos(sheet, well_bottom - 0.5, risers), risers)
+    bottom_edge = bottom - 0.6
+    risers.draw()
 
     # tank bars to the top edge, where the coil connects
     for sign, name in ((-1, "tankp"), (1, "tankn")):
@@ -831,7 +1095,8 @@ def build():
     blocks = [("PMOS pair", top_edge, varactor_y + 6), ("varactor", varactor_y + 6, unit_y[-1] + UNIT_PITCH),
               ("bank", unit_y[-1] + UNIT_PITCH, pad_y + PAD_L + 1.2), ("pads", pad_y + PAD_L + 1.2, nmos["top"] + 1),
               ("NMOS pair", nmos["top"] + 1, enable_y + ENABLE["w"] + 1), ("tail", enable_y + ENABLE["w"] + 1, last_mirror - 1),
-              ("sleep and wake", last_mirror - 1, logic["bottom"]), ("nbias hold", logic["bottom"], bottom_edge)]
+              ("switches", last_mirror - 1, bank["bottom"]), ("restore", bank["bottom"], restore_bottom),
+              ("keeper", restore_bottom, bottom_edge)]
     return library, cell, blocks
 
 

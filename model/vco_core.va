@@ -37,9 +37,12 @@ parameter real tau_enable = 1e-9 from (0:inf);
 // BIAS AND COMMON MODE
 parameter real v_common = 0.9;                       // tank DC level while enabled
 parameter real g_common = 1e-3 from (0:inf);
-parameter real v_nbias = 0.6;
-parameter real r_nbias = 5e3 from (0:inf);
-parameter real c_nbias = 14.4e-12 from (0:inf);
+parameter real v_nbias = 0.6;                        // enabled, set by the mirror diode
+parameter real v_kept = 0;                           // kept minus enabled, in sleep
+parameter real r_nbias = 50e3 from (0:inf);          // isolation resistor behind the restore
+parameter real r_keeper = 180e3 from (0:inf);        // keeper stack and isolation, in sleep
+parameter real c_nbias = 0.1e-12 from (0:inf);
+parameter real i_keeper = 1e-6 from [0:inf);         // keeper and restore bias, always on
 parameter real r_iref = 30e3 from (0:inf);
 parameter real logic_width = 0.05 from (0:inf);
 
@@ -75,11 +78,12 @@ analog begin
     // lets the complementary pair swing past it, so the limit is fitted, not set to the tail.
     tail = V(enable_state) * (i_code0 + i_step * code_amp);
     I(tankn, tankp) <+ limit_ratio * tail * tanh(V(tankp, tankn) / v_limit);
-    I(vdd, vss) <+ tail;
+    I(vdd, vss) <+ tail + i_keeper;
 
     // BIAS PINS
-    // nbias follows the mirror while enabled and holds on its capacitor in sleep.
-    I(nbias, vss) <+ V(enable_state) * (V(nbias, vss) - v_nbias) / r_nbias + 1e-12 * (V(nbias, vss) - v_nbias);
+    // The restore drives nbias while enabled and the keeper holds it near the same level in sleep.
+    I(nbias, vss) <+ (V(nbias, vss) - v_nbias - (1 - V(enable_state)) * v_kept)
+                     * (V(enable_state) / r_nbias + (1 - V(enable_state)) / r_keeper);
     I(nbias, vss) <+ ddt(c_nbias * V(nbias, vss));
     I(iref, vss) <+ enable * V(iref, vss) / r_iref + 1e-12 * V(iref, vss);
 end

@@ -167,3 +167,13 @@ def test_a_missing_values_file_fails(tmp_path, capsys):
 def test_a_missing_limits_file_fails(tmp_path, capsys):
     assert tables.main([str(RUN / "spec" / "values.csv"), "--limits", str(tmp_path / "none.toml")]) == 1
     assert "none.toml" in capsys.readouterr().err
+
+
+def test_the_configuration_adds_its_own_rows(capsys):
+    code = tables.main([str(RUN / "spec" / "values.csv"), "--limits", str(LIMITS),
+                        "--config", str(CASES / "datasheet_config.toml")])
+    text = capsys.readouterr().out
+    assert code == 0
+    limits = {cells[0]: cells for cells in table_rows(text, "Table 1.")[1:]}
+    assert limits["Start-up from the kept state (``wake_kept``)"][1:3] == \
+        ["at most 40 ns, the project's own limit, not locked", "not run"]

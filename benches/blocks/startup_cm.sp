@@ -1,17 +1,15 @@
 startup_cm: tank common mode and envelope from the disabled state after a sleep
-.param band=8 amp=8 vtune_v=0.9 en0=0 ten=2n kick_c=65e-18 nbias_held=0
+.param band=8 amp=8 vtune_v=0.9 en0=0 ten=2n kick_c=65e-18
 .include cells/tank_coil.spice
 .include cells/vco_core.spice
 .include cells/vco.spice
 .include benches/drive.spice
-.ic v(xdut.nbias)={nbias_held}
 
 .options maxstep=5p
 .save v(xdut.tankp) v(xdut.tankn) v(xdut.nbias) v(det) v(detref)
 .tran 5p 80n
 
 .control
-source benches/held_bias.ngs
 run
 let common = (v(xdut.tankp) + v(xdut.tankn)) / 2
 let tank = v(xdut.tankp) - v(xdut.tankn)

@@ -70,6 +70,8 @@ let vhigh = v(vdd)
 set vhigh = $&vhigh
 let result = 1000*v(nbias)
 set vnbias_mv = $&result
+let result = 1000*v(iref)
+set viref_mv = $&result
 
 * CODE 0
 dc vtail 0.1 1.0 0.01
@@ -103,6 +105,7 @@ echo "i_code8_ua = $i_code8_ua"
 echo "i_code15_ua = $i_code15_ua"
 echo "droop_pct = $droop_pct"
 echo "vnbias_mv = $vnbias_mv"
+echo "viref_mv = $viref_mv"
 echo "i_off_ua = $i_off_ua"
 .endc
 .end

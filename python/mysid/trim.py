@@ -239,13 +239,11 @@ class SpiceCircuit:
     """The whole vco in one ngspice instance; codes and enable move by alter, so a mismatch sample stays put."""
 
     ENABLE_AT = 2e-9
-    DISABLE_AT = 30e-9
-    HELD_AFTER = 5e-9
     OSCILLATE_NS = 18
     SETTLE_NS = 30
     START_NS = 110
 
-    def __init__(self, root, header, netlist, folder, vdd, spice=None, core=None):
+    def __init__(self, root, header, netlist, folder, vdd, spice=None, core=None, force=False):
         self.vdd = vdd
         self.folder = Path(folder)
         self.spice = spice or session(self.folder / "ngspice.log")
@@ -253,60 +251,65 @@ class SpiceCircuit:
         # ngspice keeps a subcircuit's first definition, so a core given here wins over the netlist's
         lines = ["mysid trim", f".include {header}"] + ([f".include {core}"] if core else []) + [f".include {netlist}"]
         lines += [f".include {Path(root) / 'cells' / name}" for name in ("tank_coil.spice", "vco_core.spice", "vco.spice")]
-        lines += [f".param band={MID_CODE} amp={MID_CODE} vtune_v=0.9 en0=1 ten={self.ENABLE_AT} kick_c=0 nbias_held=0",
+        lines += [f".param band={MID_CODE} amp={MID_CODE} vtune_v=0.9 en0=1 ten={self.ENABLE_AT} kick_c=0 nbias_force=0",
                   f".include {Path(root) / 'benches' / 'drive.spice'}",
-                  ".ic v(xdut.nbias)={nbias_held}",
+                  "ikick2 xdut.tankn xdut.tankp pulse(0 0 1 2p 2p 8p 1)",
                   ".save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(det) v(detref) v(xdut.nbias)",
-                  ".options maxstep=5p", ".end"]
-        self.spice.circuit(lines)
+                  ".options maxstep=5p"]
+        # A forced nbias holds only in the transient's starting point; op ignores it.
+        lines += [".ic v(xdut.nbias)={nbias_force}"] if force else []
+        self.spice.circuit(lines + [".end"])
 
-        # An enabled run starts from the enabled operating point, where the diode sets nbias.
+        # BIAS AT REST
+        # Enabled, the mirror sets nbias; disabled, the keeper does, with nothing forced.
         self.spice.command("op")
         self.enabled_nbias = float(self.spice.vector("xdut.nbias")[0])
-        self.held_nbias = None
-        self._force_nbias(self.enabled_nbias)
-
-    def _force_nbias(self, value):
-        self.spice.command(f"alterparam nbias_held = {value:.6g}")
-        self.spice.command("reset")
+        self.spice.command("alter @ven[pwl] = [ 0 0 1 0 ]")
+        self.spice.command("op")
+        self.kept_nbias = float(self.spice.vector("xdut.nbias")[0])
 
     def _codes(self, band, amp):
         set_codes(self.spice, self.vdd, band, amp)
 
-    def _run(self, before, after, edge, charge, kick_at, stop_ns):
-        self.spice.command(f"alter @ven[pwl] = [ 0 {before} {edge} {before} {edge + 100e-12} {after} ]")
-        self.spice.command(f"alter @ikick[pulse] = [ 0 {charge / 10e-12} {kick_at} 2e-12 2e-12 8e-12 1 ]")
+    def tune(self, tuning):
+        # alterparam survives the reset that a forced start needs, where alter would not
+        self.spice.command(f"alterparam vtune_v = {tuning:.6g}")
+        self.spice.command("reset")
+
+    def force_nbias(self, value):
+        self.spice.command(f"alterparam nbias_force = {value:.6g}")
+        self.spice.command("reset")
+
+    def kick(self, charge, first, second=None):
+        """The differential start-up imbalance: a 10 ps current pulse at each time given."""
+        self.spice.command(f"alter @ikick[pulse] = [ 0 {charge / 10e-12} {first} 2e-12 2e-12 8e-12 1 ]")
+        amplitude, when = (charge / 10e-12, second) if second is not None else (0, 1)
+        self.spice.command(f"alter @ikick2[pulse] = [ 0 {amplitude} {when} 2e-12 2e-12 8e-12 1 ]")
+
+    def transient(self, stop):
         self.spice.command("destroy all")
-        self.spice.command(f"tran 5p {stop_ns}n")
+        self.spice.command(f"tran 5p {stop * 1e9:.4f}n")
         get = self.spice.vector
         return Record(time=get("time"), tank=get("xdut.tankp") - get("xdut.tankn"), buffer=get("outp") - get("outn"),
-                      detector=get("det") - get("detref"), enable_time=edge + 50e-12)
+                      detector=get("det") - get("detref"), enable_time=self.ENABLE_AT + 50e-12)
+
+    def _edge(self, before, after):
+        edge = self.ENABLE_AT
+        self.spice.command(f"alter @ven[pwl] = [ 0 {before} {edge} {before} {edge + 100e-12} {after} ]")
 
     def oscillate(self, band, amp, settle=False):
+        # 150 mV across the 0.65 pF differential tank, with the enable high throughout
         self._codes(band, amp)
-        # 150 mV across the 0.65 pF differential tank
-        edge = self.ENABLE_AT
-        return self._run(self.vdd, self.vdd, edge, 0.65e-12 * 0.150, edge + 50e-12,
-                         self.SETTLE_NS if settle else self.OSCILLATE_NS)
+        self._edge(self.vdd, self.vdd)
+        self.kick(0.65e-12 * 0.150, self.ENABLE_AT + 50e-12)
+        return self.transient((self.SETTLE_NS if settle else self.OSCILLATE_NS) * 1e-9)
 
     def start(self, band, amp):
-        # HELD BIAS
-        # The product sleeps with nbias held on its capacitor at the value left 5 ns
-        # after the disable edge, so the start-up run forces that value on nbias in
-        # its disabled operating point.
+        # 100 uV across the 0.65 pF differential tank, about its kT/C noise, from the disabled operating point
         self._codes(band, amp)
-        stop = self.DISABLE_AT + 50e-12 + self.HELD_AFTER
-        self._run(self.vdd, 0.0, self.DISABLE_AT, 0.65e-12 * 0.150, self.ENABLE_AT + 50e-12, f"{stop * 1e9:.4f}")
-        self.held_nbias = float(self.spice.vector("xdut.nbias")[-1])
-        self._force_nbias(self.held_nbias)
-
-        # START-UP
-        # 100 uV across the 0.65 pF differential tank, about its kT/C noise
-        self._codes(band, amp)
-        edge = self.ENABLE_AT
-        record = self._run(0.0, self.vdd, edge, 0.65e-12 * 100e-6, edge + 50e-12, self.START_NS)
-        self._force_nbias(self.enabled_nbias)
-        return record
+        self._edge(0.0, self.vdd)
+        self.kick(0.65e-12 * 100e-6, self.ENABLE_AT + 50e-12)
+        return self.transient(self.START_NS * 1e-9)
 
 
 def show(step, text):
@@ -333,7 +336,7 @@ def main():
         return 1
     if result.clamped:
         print(f"note: the fit asked for band code {result.predicted_code:.2f}, clamped to the range")
-    print(f"note: nbias {circuit.enabled_nbias * 1e3:.2f} mV enabled, {circuit.held_nbias * 1e3:.2f} mV held")
+    print(f"note: nbias {circuit.enabled_nbias * 1e3:.2f} mV enabled, {circuit.kept_nbias * 1e3:.2f} mV kept")
     print("\n".join(result.lines()), flush=True)
     return 0
 
