@@ -329,7 +329,7 @@ Note that the noise is taken at the balanced bias point and not over the cycle, 
 Behavioural model
 -----------------
 
-``model/vco_core.va`` is a Verilog-A drop-in for ``vco_core``, compiled by OpenVAF, for records too long for transistors. Each tank side carries a capacitance set by the band bits and a tanh in vtune, and a loss set by the band bits. The pair is a differential current that limits as a tanh, scaled with the tail current, and the tail current is linear in the amp code behind a first-order enable lag. nbias follows the mirror while enabled and holds on its capacitor while asleep.
+``model/vco_core.va`` is a Verilog-A drop-in for ``vco_core``, compiled by OpenVAF, for records too long for transistors. Each tank side carries a capacitance set by the band bits and a tanh in vtune, and a loss set by the band bits. The pair is a differential current that limits as a tanh, scaled with the tail current, and the tail current is linear in the amp code behind a first-order enable lag. nbias follows the restore through ``r_nbias`` while enabled, and the keeper through ``r_keeper``, offset by ``v_kept``, while asleep. These three and the keeper's current ``i_keeper`` are set from the block benches, not fitted (``v_kept`` is 0 by default, and ``restore_step`` gives -7.6 to +6.9 mV).
 
 Its parameters are fitted at each corner by the ``model`` bench, which drives the extracted core (capacitance only) with one 2.45 GHz sine across the tank at each band code, at five vtune values and at three amplitudes, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The model and the transistors then run in the whole circuit at all 16 band codes at 0.9 V. The figures below come from ``make model``, which runs that bench at the five corners.
 

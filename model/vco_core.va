@@ -39,10 +39,10 @@ parameter real v_common = 0.9;                       // tank DC level while enab
 parameter real g_common = 1e-3 from (0:inf);
 parameter real v_nbias = 0.6;                        // enabled, set by the mirror diode
 parameter real v_kept = 0;                           // kept minus enabled, in sleep
-parameter real r_nbias = 50e3 from (0:inf);          // isolation resistor behind the restore
-parameter real r_keeper = 180e3 from (0:inf);        // keeper stack and isolation, in sleep
+parameter real r_nbias = 4e3 from (0:inf);           // restore's output and the 2 kohm isolation
+parameter real r_keeper = 135e3 from (0:inf);        // keeper stack, switch and isolation, in sleep
 parameter real c_nbias = 0.1e-12 from (0:inf);
-parameter real i_keeper = 1e-6 from [0:inf);         // keeper and restore bias, always on
+parameter real i_keeper = 0.9e-6 from [0:inf);       // keeper and restore bias, always on
 parameter real r_iref = 30e3 from (0:inf);
 parameter real logic_width = 0.05 from (0:inf);
 

@@ -2,9 +2,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 from mysid import wake
+from mysid.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases" / "wake"
 ROOT = Path(__file__).resolve().parents[1]
@@ -65,3 +67,29 @@ def test_codes_writer_refuses_an_unfinished_trim():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "no band and amp code" in result.stderr or "is missing" in result.stderr
+
+
+class Record:
+    def __init__(self, time, tank, enable_time):
+        self.time, self.tank, self.enable_time = time, tank, enable_time
+
+
+def test_a_dead_tank_gives_the_run_length_as_a_lower_bound():
+    time = numpy.linspace(0, 62e-9, 12401)
+    record = Record(time, 1e-5 * numpy.sin(2 * numpy.pi * 2.45e9 * time), 2.05e-9)
+    assert wake.startup_ns(record) == pytest.approx(59.95)
+
+
+def test_a_live_tank_is_measured():
+    time = numpy.linspace(0, 62e-9, 12401)
+    envelope = 0.3 * numpy.minimum(1, numpy.exp((time - 20e-9) / 2e-9))
+    record = Record(time, envelope * numpy.sin(2 * numpy.pi * 2.45e9 * time), 2.05e-9)
+    assert 17 < wake.startup_ns(record) < 20
+
+
+def test_a_tank_still_growing_at_the_end_is_an_error():
+    time = numpy.linspace(0, 62e-9, 12401)
+    envelope = 0.3 * numpy.exp((time - 62e-9) / 5e-9)
+    record = Record(time, envelope * numpy.sin(2 * numpy.pi * 2.45e9 * time), 2.05e-9)
+    with pytest.raises(MeasurementError):
+        wake.startup_ns(record)

@@ -71,8 +71,21 @@ class WakeCircuit(SpiceCircuit):
         return record
 
 
+DEAD_TANK = 1e-3             # peak differential over the final window, in V
+
+
 def startup_ns(record):
-    return measure.startup_time(record.time, record.tank, record.enable_time) * 1e9
+    """Start-up time; a tank that never starts gives the run's length after the edge, a lower bound."""
+    try:
+        return measure.startup_time(record.time, record.tank, record.enable_time) * 1e9
+    except MeasurementError:
+        end = record.time[-1]
+        final = record.tank[record.time >= end - 10e-9]
+        if final.size == 0 or abs(final).max() >= DEAD_TANK:
+            raise
+        print(f"note: the tank did not start within {(end - record.enable_time) * 1e9:.1f} ns after the edge, "
+              f"so that length is printed as a lower bound", flush=True)
+        return (end - record.enable_time) * 1e9
 
 
 def run(case, circuit, band, amp):
