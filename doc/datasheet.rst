@@ -24,11 +24,11 @@ The core (``vco_core``) contains the pair, the varactor, the bank and the tail, 
 
 Every figure in this datasheet names the run that made it and says whether it comes from the extracted core, the schematic or the model. The extraction holds wiring capacitance only, so the extracted core is the drawn ``vco_core`` with its wiring capacitance and no wire resistance, written "extracted core, capacitance only" below. The runs are these:
 
-- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit bb462c0, on 8 cores (SIGNOFF PASS, 2393 s for the whole of CI). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core (capacitance only) together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core.
+- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit 024384a, on 8 cores (SIGNOFF PASS, 25 min 31 s for the whole of CI, 1513 s of it for the tests and both sign-off runs). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core (capacitance only) together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core. Its three planted faults, both buffer followers on one tank side, half the varactor and the keeper's feed cut, are caught by the rows buffer_swing_mid, tuning_span and wake_kept.
 - The core run is the ``signoff run signoff/core.toml`` of the same CI run (SIGNOFF PASS, copied to ``build/ci/signoff/core``). It holds DRC, LVS, the C-only extraction and the core with the coil at three corners.
 - The model bench at the five corners (``make model``) and the records on the model (``make model-records``) are in Behavioural model and in ``doc/model_records.rst``.
 - The block benches of ``make review`` are recorded in ``doc/design_review.rst`` and ``doc/failures.rst``. Each names its netlist there.
-- The crossings of ``make crossings`` are recorded in ``doc/crossings.rst``.
+- The crossings of ``make crossings`` are recorded in ``doc/crossings.rst``. They were run on the core as it was before the keeper and the restore, and not again. The restore's own bench was run at every crossing (Sleep and wake timing).
 
 Pins
 ----
@@ -115,7 +115,7 @@ The macro runs from one supply of 1.7 to 1.9 V over -40 to 85 C. It is judged at
 
 sf_cold gives the highest untrimmed frequency of the process, supply, temperature and MIM extremes. The 40 crossings of the five process corners with both temperature ends, both supply ends and MIM low and high are run once by ``make crossings``, outside CI.
 
-The reference on iref is a PMOS current source of 20 uA, whose drain rises to its own supply and whose current stops while the pin is blocked. The benches model it with a kit pfet_01v8 (L = 4 um, W = 8 um) from a 1.8 V bench supply, and put 100 fF on the iref net. The iref net must carry at most 100 fF. The wake budget is the tail current within 5% of its enabled value after a 10 ms sleep. With 100 fF the error at wake is at most 2.58% at the five corners, and 0.52% at ff_hot, where the droop over 10 ms adds 0.64% (``wake`` and ``nbias_hold``, schematic, ``make review``). A net of 500 fF still holds the budget at ff_hot (2.82% at wake), but 300 fF already gives 5.06% at wake at sf_cold.
+The reference on iref is a PMOS current source of 20 uA, whose drain rises to its own supply and whose current stops while the pin is blocked. The benches model it with a kit pfet_01v8 (L = 4 um, W = 8 um) from a 1.8 V bench supply, and put 100 fF on the iref net. The restore was also run with 1 pF on the net (Sleep and wake timing), where the tail takes up to 25 ns to settle within 5%, against 10.6 ns with 100 fF. The wake rows were run with 100 fF only.
 
 The benches drive the macro as follows, and its figures hold for these conditions:
 
@@ -140,20 +140,20 @@ The varactor's gates are on the tank and its sources, drains and well on vtune, 
      - Code 15, vtune 0.2 V (MHz)
      - Code 0, vtune 1.6 V (MHz)
    * - tt
-     - 2256.4
-     - 2659.3
+     - 2255.8
+     - 2657.8
    * - ss_cold
-     - 2164.4
-     - 2587.0
+     - 2163.7
+     - 2583.3
    * - ss_hot
-     - 2164.0
-     - 2570.5
+     - 2163.4
+     - 2569.1
    * - ff_hot
-     - 2344.5
+     - 2344.6
      - 2723.0
    * - sf_cold
-     - 2355.3
-     - 2749.7
+     - 2354.1
+     - 2747.5
 
 .. figure:: tuning_curves.png
 
@@ -167,7 +167,7 @@ The bank is one unit cell repeated 1, 2, 4 and 8 times beside a fixed MIM pad of
 Amplitude trim
 ~~~~~~~~~~~~~~
 
-The tail contains eleven units of Iu that are always on and 15 binary units switched by amp3..amp0 in their drains, so the tail current is Iu (11 + code). Every unit's gate stays on nbias, and en acts through a series switch in the tail and in each buffer and detector sink. The trim picks the amp code that brings the tank near 300 mV peak differential.
+The tail contains eleven units of Iu that are always on and 15 binary units switched by amp3..amp0 in their drains, so the tail current is Iu (11 + code). Every unit's gate stays on ngate, which the restore drives and nbias follows, and en acts through a series switch in the tail and in each buffer and detector sink. The trim picks the amp code that brings the tank near 300 mV peak differential.
 
 .. figure:: amplitude_code.png
 
@@ -198,7 +198,7 @@ The trim procedure is the package ``mysid`` (``python/mysid/trim.py``). It runs 
 
 The detector reading is turned into an amplitude by a line of 72.839 mV at 300 mV with a slope of 0.36232, from the detector's block bench at tt. A reading above 135 mV means a tank far over its target, as at cold corners with mid codes, so the amp code is halved and the detector read again. A reading below 10 mV, a failed measurement or a reading still above range at amp code 0 stops the trim with an error that names the step.
 
-The codes that the trim chose in the sign-off run (trim bench, extracted core, capacitance only) are:
+The codes that the trim chose in the sign-off run (trim bench, extracted core, capacitance only) are these. The wake benches start from the same codes, kept in ``benches/trimmed_codes.csv`` (``make codes``).
 
 .. list-table::
    :header-rows: 1
@@ -211,10 +211,10 @@ The codes that the trim chose in the sign-off run (trim bench, extracted core, c
      - 7
    * - ss_cold
      - 4
-     - 6
+     - 7
    * - ss_hot
      - 4
-     - 8
+     - 9
    * - ff_hot
      - 10
      - 8
@@ -223,7 +223,9 @@ The codes that the trim chose in the sign-off run (trim bench, extracted core, c
      - 6
    * - ten samples at tt
      - 6 on every sample
-     - 6 to 7
+     - 5 to 8
+
+The amp codes spread wider over the samples than the band codes, mostly through the restore's offset, which moves the tail current by about 2% per mV (Enable, sleep and wake).
 
 .. figure:: trim_steps.png
 
@@ -260,7 +262,7 @@ The restore and the keeper have block benches of their own (``make review``), on
      - Value
      - Run
    * - kept ngate against enabled, tail alone
-     - -7.7 to +6.9 mV over the five corners and the 40 crossings
+     - -7.6 to +6.9 mV over the five corners and the 40 crossings
      - ``restore_step``, schematic
    * - tail current within 5% after the en edge, kept state and band edges, 100 fF on iref
      - 8.3 to 10.6 ns at the five corners, 8.1 to 12.0 ns over the 40 crossings (the plan's budget is 2 ns)
@@ -331,7 +333,7 @@ Behavioural model
 
 ``model/vco_core.va`` is a Verilog-A drop-in for ``vco_core``, compiled by OpenVAF, for records too long for transistors. Each tank side carries a capacitance set by the band bits and a tanh in vtune, and a loss set by the band bits. The pair is a differential current that limits as a tanh, scaled with the tail current, and the tail current is linear in the amp code behind a first-order enable lag. nbias follows the restore through ``r_nbias`` while enabled, and the keeper through ``r_keeper``, offset by ``v_kept``, while asleep. These three and the keeper's current ``i_keeper`` are set from the block benches, not fitted (``v_kept`` is 0 by default, and ``restore_step`` gives -7.6 to +6.9 mV).
 
-Its parameters are fitted at each corner by the ``model`` bench, which drives the extracted core (capacitance only) with one 2.45 GHz sine across the tank at each band code, at five vtune values and at three amplitudes, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The model and the transistors then run in the whole circuit at all 16 band codes at 0.9 V. The figures below come from ``make model``, which runs that bench at the five corners.
+Its parameters are fitted at each corner by the ``model`` bench, which drives the extracted core (capacitance only) with one 2.45 GHz sine across the tank at each band code, at five vtune values and at three amplitudes, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The model and the transistors then run in the whole circuit at all 16 band codes at 0.9 V. The figures below come from ``make model``, which runs that bench at the five corners, on the core as it was before the keeper and the restore replaced the held bias. It was not run again on the present core, whose tail differs only in its sleep and wake circuits. On the present core the model bench of the CI run gives the model_agreement row at tt (Table 1).
 
 .. list-table::
    :header-rows: 1
@@ -368,7 +370,7 @@ The specification holds the frequency error to 0.5% at tt only. The side-by-side
 Layout
 ------
 
-The core is drawn by ``layout/vco_core.py`` with gdstk into ``build/gds/vco_core.gds`` (``make layout``), and no GDS is committed. It measures 261.9 um along the tank axis by 44.4 um (the bounding box of the GDS from ``make layout``), and the core run reports an area of 11630 um\ :sup:`2`. The NMOS and PMOS pairs are common-centroid quads, the varactor pair is mirrored about the tank axis, and the bank is one mirrored column of unit cells a side with the fixed pads below it. The tail units are interdigitated with dummies at both ends. Below them a row of switches, the restore (its input pair in common centroid and its mirror interleaved, each with a dummy at both ends) and the keeper close the strip. The tank nets run on met4 to the edge where the coil connects, and every port is labelled on metal in the top cell.
+The core is drawn by ``layout/vco_core.py`` with gdstk into ``build/gds/vco_core.gds`` (``make layout``), and no GDS is committed. It measures 280.2 um along the tank axis by 44.4 um (the bounding box of the GDS from ``make layout``), and the core run reports an area of 12441 um\ :sup:`2`. The NMOS and PMOS pairs are common-centroid quads, the varactor pair is mirrored about the tank axis, and the bank is one mirrored column of unit cells a side with the fixed pads below it. The tail units are interdigitated with dummies at both ends. Below them a row of switches, the restore (its input pair in common centroid and its mirror interleaved, each with a dummy at both ends) and the keeper close the strip. The tank nets run on met4 to the edge where the coil connects, and every port is labelled on metal in the top cell.
 
 .. figure:: vco_core_layout.png
 
@@ -385,20 +387,20 @@ The core run checks the present drawing as follows:
    * - DRC (Magic)
      - No violation. Density rules are not run on the core, and antenna rules are not run.
    * - LVS (netgen)
-     - 229 devices and 16 ports match the core's schematic.
+     - 344 devices and 16 ports match the core's schematic.
    * - Extraction
-     - C only, 1072 fF of wiring. Wire resistance is not extracted.
+     - C only, 1432 fF of wiring. Wire resistance is not extracted.
    * - Core with the coil (``core_osc``)
-     - 2382.3 MHz at tt, 2328.0 MHz at ss_cold and 2433.6 MHz at ff_hot, at mid codes with 60 fF a side standing in for the buffer and detector inputs.
+     - 2381.9 MHz at tt, 2326.5 MHz at ss_cold and 2433.5 MHz at ff_hot, at mid codes with 60 fF a side standing in for the buffer and detector inputs.
    * - Planted faults
      - The PMOS-diode slip in the schematic and a missing via in the drawing are both caught by LVS.
 
 What is not verified
 --------------------
 
-Both sign-off runs end in SIGNOFF PASS, and nothing stands on the pending list. The points below were not run, or were run only in part, or miss a budget of the plan while the row it protects holds.
+Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 ns budget and the parts of the plan not built yet (``signoff/pending``). The points below were not run, or were run only in part, or miss a budget of the plan while the row it protects holds.
 
-- The CI run took 2393 s on 8 cores against an aim of 30 minutes. The trims at the five corners and on the ten samples, and the buffer fault that reruns the trim at every corner, take most of it.
+- The CI run took 25 min 31 s on 8 cores, within the aim of 30 minutes. The trims at the five corners and on the ten samples take most of it.
 - Budgets of the plan that are still missed, each with the row that still holds (``doc/failures.rst``):
 
   - tail droop from 0.4 V to 0.15 V on the tail node, 8.1% at ss_cold against 5% (``tail_ratio``, schematic)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. Each finding below names its failing case, the fix that was built and the run that now covers it, with that run's result. The results of the first two tables come from the schematic netlists of the first circuit and are kept as they were found, unless a row names a run of the present design. The third table's results come from the present design.
+The plan was reviewed before design work by readers who had only the specification and the plan. Each finding below names its failing case, the fix that was built and the run that now covers it, with that run's result. The results of the first two tables come from the schematic netlists of the first circuit and are kept as they were found, unless a row names a run of the present design. The third table's results come from the design that held its bias on a capacitor, and its rows on the hold are superseded. The fourth table's results come from the present design.
 
 The block benches are in ``benches/blocks.toml`` and run with ``make review`` (or ``signoff sim benches/blocks.toml BENCH --corner CORNER``). The benches of the whole circuit run the extracted core unless marked schematic (``--schematic``). The extraction holds wiring capacitance only, so "extracted, capacitance only" below means the drawn core with that capacitance and no wire resistance. The whole-circuit rows come from the sign-off run named in the datasheet (``signoff run signoff/vco.toml``, every row on the extracted core), and the crossings from ``make crossings`` (``doc/crossings.rst``).
 
@@ -159,7 +159,7 @@ Rows W1 to W5 and W7 describe the hold circuit of that revision (a 12 pF capacit
      - risks tank_amplitude
      - Eleven always-on units of 15 uA beside the binary ones, so the tail is Iu (11 + code); the amp line is trusted only between readings two codes apart.
      - the trim's amp_code at the corners, samples and crossings (extracted, capacitance only)
-     - Code 8 gives 329 mV at tt (osc, band 8, CI run of commit bb462c0). Trimmed amp codes 6 to 8 at the five corners and 6 to 7 on the ten samples in that run, and 4 to 9 at the 40 crossings (``doc/crossings.rst``).
+     - Code 8 gives 317 mV at tt (osc, band 8, CI run of commit 024384a, extracted, capacitance only). Trimmed amp codes 6 to 9 at the five corners and 5 to 8 on the ten samples in that run, and 4 to 9 at the 40 crossings (``doc/crossings.rst``).
    * - W9
      - The extracted wiring adds tank capacitance and pushes the needed code toward the end of the bank.
      - risks freq_trimmed
@@ -171,7 +171,7 @@ Rows W1 to W5 and W7 describe the hold circuit of that revision (a 12 pF capacit
      - misses freq_trimmed
      - Units of 28.5 fF (3.6 um), steps 15 to 21 MHz at tt, and the pad centred for the asymmetric spread. sf_cold is a locked corner.
      - the freq_trimmed rows at the five corners and the samples; the trim at every crossing (extracted, capacitance only)
-     - Steps 13.8 to 25.7 MHz over the five corners (``band_sweep``). Trimmed error -11.7 to 4.6 MHz at the corners and 2.6 to 4.7 MHz on the samples (CI run of commit bb462c0). At the 40 crossings the trimmed error lies between -11.7 and 8.2 MHz with band codes 1 to 14, start-up at most 28.9 ns, tank amplitude 271 to 335 mV and buffer swing at least 167 mV (``doc/crossings.rst``).
+     - Steps 13.8 to 25.7 MHz over the five corners (``band_sweep``). Trimmed error -11.6 to 4.4 MHz at the corners and 2.8 to 5.1 MHz on the samples (CI run of commit 024384a). At the 40 crossings the trimmed error lies between -11.7 and 8.2 MHz with band codes 1 to 14, start-up at most 28.9 ns, tank amplitude 271 to 335 mV and buffer swing at least 167 mV (``doc/crossings.rst``).
    * - W11
      - At -40 C with MIM low the detector reads above its range and the trim stopped at step 1.
      - misses every trim row at a cold corner

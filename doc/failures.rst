@@ -155,7 +155,7 @@ The first restore kept its NMOS mirror's gates on k through sleep with the drain
 
 Leakage into k at ff_hot
 ------------------------
-With a single PMOS enable on the restore's tail, its leakage at ff_hot (about 40 nA, Vgs = 0) flowed through the input pair into ngate and mn and on through the sleep switches into k, which then sat 21 mV above the enabled value at ff_hot and 1.9 V. Grounding the common source instead let the low-threshold pair leak 44 nA the other way and pulled k 14 mV low. The enable is now a T whose middle is grounded in sleep, so the inner switch is held at a negative gate drive and nothing reaches k. Over the 45 corners and crossings of ``restore_step`` (schematic) the kept value then lies within -7.7 and +6.9 mV of the enabled one.
+With a single PMOS enable on the restore's tail, its leakage at ff_hot (about 40 nA, Vgs = 0) flowed through the input pair into ngate and mn and on through the sleep switches into k, which then sat 21 mV above the enabled value at ff_hot and 1.9 V. Grounding the common source instead let the low-threshold pair leak 44 nA the other way and pulled k 14 mV low. The enable is now a T whose middle is grounded in sleep, so the inner switch is held at a negative gate drive and nothing reaches k. Over the 45 corners and crossings of ``restore_step`` (schematic) the kept value then lies within -7.6 and +6.9 mV of the enabled one.
 
 Restore's own tail bias after wake
 ----------------------------------
