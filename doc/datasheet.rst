@@ -26,7 +26,7 @@ Every figure in this datasheet names the run that made it and says whether it co
 
 - The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit 024384a, on 8 cores (SIGNOFF PASS, 25 min 31 s for the whole of CI, 1513 s of it for the tests and both sign-off runs). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core (capacitance only) together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core. Its three planted faults, both buffer followers on one tank side, half the varactor and the keeper's feed cut, are caught by the rows buffer_swing_mid, tuning_span and wake_kept.
 - The core run is the ``signoff run signoff/core.toml`` of the same CI run (SIGNOFF PASS, copied to ``build/ci/signoff/core``). It holds DRC, LVS, the C-only extraction and the core with the coil at three corners.
-- The model bench at the five corners (``make model``) and the records on the model (``make model-records``) are in Behavioural model and in ``doc/model_records.rst``.
+- The model bench at the five corners (``make model``) and the records on the model (``make model-records``) are in Behavioural model and in ``doc/model_records.rst``. The records were made with the model fitted to the core before the keeper and the restore, and were not made again. The model bench at the five corners was run again on the present core.
 - The block benches of ``make review`` are recorded in ``doc/design_review.rst`` and ``doc/failures.rst``. Each names its netlist there.
 - The crossings of ``make crossings`` are recorded in ``doc/crossings.rst``. They were run on the core as it was before the keeper and the restore, and not again. The restore's own bench was run at every crossing (Sleep and wake timing).
 
@@ -333,7 +333,7 @@ Behavioural model
 
 ``model/vco_core.va`` is a Verilog-A drop-in for ``vco_core``, compiled by OpenVAF, for records too long for transistors. Each tank side carries a capacitance set by the band bits and a tanh in vtune, and a loss set by the band bits. The pair is a differential current that limits as a tanh, scaled with the tail current, and the tail current is linear in the amp code behind a first-order enable lag. nbias follows the restore through ``r_nbias`` while enabled, and the keeper through ``r_keeper``, offset by ``v_kept``, while asleep. These three and the keeper's current ``i_keeper`` are set from the block benches, not fitted (``v_kept`` is 0 by default, and ``restore_step`` gives -7.6 to +6.9 mV).
 
-Its parameters are fitted at each corner by the ``model`` bench, which drives the extracted core (capacitance only) with one 2.45 GHz sine across the tank at each band code, at five vtune values and at three amplitudes, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The model and the transistors then run in the whole circuit at all 16 band codes at 0.9 V. The figures below come from ``make model``, which runs that bench at the five corners, on the core as it was before the keeper and the restore replaced the held bias. It was not run again on the present core, whose tail differs only in its sleep and wake circuits. On the present core the model bench of the CI run gives the model_agreement row at tt (Table 1).
+Its parameters are fitted at each corner by the ``model`` bench, which drives the extracted core (capacitance only) with one 2.45 GHz sine across the tank at each band code, at five vtune values and at three amplitudes, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The model and the transistors then run in the whole circuit at all 16 band codes at 0.9 V. The figures below come from ``make model``, which runs that bench at the five corners on the present core.
 
 .. list-table::
    :header-rows: 1
@@ -343,27 +343,27 @@ Its parameters are fitted at each corner by the ``model`` bench, which drives th
      - Amplitude at mid codes, model and transistors (mV)
      - Start-up at mid codes, model and transistors (ns)
    * - tt
-     - 0.19
-     - 338 and 328
-     - 17.6 and 17.9
+     - 0.15
+     - 339 and 319
+     - 18.4 and 14.4
    * - ss_cold
-     - 0.24
-     - 304 and 286
-     - 28.8 and 29.9
+     - 0.17
+     - 310 and 268
+     - 30.5 and 33.0
    * - ss_hot
-     - 0.10
-     - 271 and 262
-     - 28.2 and 31.2
+     - 0.09
+     - 266 and 249
+     - 30.7 and 18.7
    * - ff_hot
-     - 0.26
-     - 344 and 335
-     - 20.8 and 19.2
+     - 0.25
+     - 352 and 338
+     - 20.9 and 14.9
    * - sf_cold
-     - 0.24
-     - 394 and 377
-     - 13.4 and 13.4
+     - 0.21
+     - 398 and 366
+     - 13.7 and 13.3
 
-The transistor start-up in this table comes from the model bench's start-up run, which is the trim's step 6 at mid codes (band and amp code 8, 0.9 V) and lasts 110 ns. The ``startup_cm`` block bench starts the same extracted core with the same codes, tuning, 65 aC imbalance and held bias, but lasts 80 ns, and its start-up at mid codes is longer at ss_cold and ss_hot (Design failures, Budgets still missed). Both take start-up as the entry into the 1 dB band of the mean envelope over the last 10 ns of the run, so they judge it against the envelope at different times. We take that as the cause of the difference, but no run of equal length has confirmed it.
+The transistor start-up in this table comes from the model bench's start-up run, which is the trim's step 6 at mid codes (band and amp code 8, 0.9 V) and lasts 110 ns. The ``startup_cm`` block bench starts the same core with the same codes and gives 14.5 ns at tt and 33.1 ns at ss_cold (80 ns runs), next to 14.4 and 33.0 ns here. The model's tail follows en through a first-order lag, while the transistors' tail runs high for about 10 ns after wake until the restore settles. The transistors therefore start faster than the model at the hot corners, 18.7 against 30.7 ns at ss_hot.
 
 The specification holds the frequency error to 0.5% at tt only. The side-by-side speed of the model and the extracted core (capacitance only) at tt is in ``doc/model_records.rst``. It comes from one process that runs 12 points on each in turn (``benches/model_records.py --speed tt``), a step that ``make model-records`` runs alone after the records at the five corners. The model bench's own timing note is not a speed comparison (Design failures, Model bench over its time limit).
 
