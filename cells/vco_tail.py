@@ -11,7 +11,7 @@ import sys
 
 # sizes, overridable as name=value on the command line
 p = dict(wf=6, wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, wblock=10, wpath=4, wvb=6, nvb=4, rkeep=175, lkeep=17,
-         wswitch=1, cvb=2, win=5, nfin=16, lin=0.35, wtail=4, ntail=9, nmirror=16, wstack=1, riso=2, cpt=2, nrs=4, lrs=0.35, wmsw=4, wcatch=4, probe=0)
+         wswitch=1, cvb=2, win=5, nfin=16, lin=0.35, wtail=4, ntail=9, nmirror=16, wstack=1, riso=2, cpt=2, nrs=4, lrs=0.35, wmsw=4, probe=0)
 for argument in sys.argv[1:]:
     key, value = argument.split('=')
     p[key] = float(value)
@@ -59,17 +59,13 @@ o.append(dev('XIN', 'enb', 'en', 'vss', 0.5, 0.15))
 # REFERENCE
 o.append('')
 o.append('* REFERENCE')
-o.append('* The blocked iref pin sits at the reference\'s own supply through sleep, and at wake its')
-o.append('* charge lands on g. The block switch is wide and the level shift is a cascode, not a resistor,')
-o.append('* so the diode can sink that charge at once.')
-o.append(dev('XB', 'iref', 'en', 'g', p['wblock'], 0.15, 2, 'iref block, 0.3 kohm on'))
+o.append('* The blocked iref pin rises to the reference\'s compliance through sleep, and at wake its')
+o.append('* charge lands on g, which the diode sinks within a few ns. The level shift is a cascode, not')
+o.append('* a resistor, so nothing slows that.')
+o.append(dev('XB', 'iref', 'en', 'g', p['wblock'], 0.15, 2, 'iref block, 2 mV at 20 uA'))
 o.append(dev('XPATH', 'g', 'en', 'casc', p['wpath'], 0.15, 1, 'diode path, open in sleep'))
-o.append('* The blocked pin rises to the source\'s compliance in sleep. At wake the catch takes its charge')
-o.append('* down to g plus a PMOS threshold, so the diode\'s gate sinks only the rest.')
-o.append(lvt('XCA', 'cd', 'k', 'iref', p['wcatch'], 0.35, 1, 'off once the pin is within a threshold of g'))
-o.append(dev('XCS', 'cd', 'en', 'vss', 2, 0.15, 1, 'open in sleep, when the pin sits at the compliance'))
 for i in range(4):
-    o.append(finger(f'XC{i + 1}', 'casc', 'vb', 'ref', 'cascode, ref near the tail fingers\' drains' if i == 0 else None))
+    o.append(finger(f'XC{i + 1}', 'casc', 'vb', 'ref', 'cascode, ref 0.48 V at tt, the fingers 0.27 V' if i == 0 else None))
 for i in range(4):
     o.append(finger(f'XD{i + 1}', 'ref', 'g', 'vss', '5 uA, gm/ID 20' if i == 0 else None))
 
@@ -126,9 +122,10 @@ o.append('')
 o.append('* RESTORE')
 o.append('* A unity-gain amplifier from the diode\'s gate g to the finger gates ngate. It sources and')
 o.append('* sinks up to its tail current, so it pulls ngate either way at the same rate.')
-o.append('* Dominant pole at ngate, about 0.6 mS into the 1.3 pF of the finger gates. The loop has 20 dB')
-o.append('* at low frequency and crosses unity at 72 MHz with 105 degrees of margin (restore_step, tt).')
-o.append('* Mirror pole at mn, 1 mS into 0.5 pF, about 320 MHz, with its zero at twice that.')
+o.append('* Dominant pole at ngate, 1 mS of the pair into the finger gates and, through 2 kohm, the sinks.')
+o.append('* The loop has 20 dB at low frequency and crosses unity at 72 MHz with 105 degrees of margin')
+o.append('* (restore_step, tt).')
+o.append('* Mirror pole at mn, 1.5 mS into about 0.55 pF, near 400 MHz, with its zero at twice that.')
 o.append('* The common source is a node of the pair alone, above 2 GHz.')
 fb = 'fb' if p['probe'] else 'ngate'
 o.append(lvt('XRA', 'mn', 'g', 'cs', p['win'], p['lin'], p['nfin'], 'input, 75 uA a side at tt'))
@@ -136,11 +133,11 @@ o.append(lvt('XRB', 'ngate', fb, 'cs', p['win'], p['lin'], p['nfin'], 'feedback 
 o.append('* The enable is a T. Its middle is grounded in sleep, so the inner switch sees a negative gate')
 o.append('* drive and the pair passes nothing to k. The outer switch has the whole supply across it then,')
 o.append('* and at minimum length it leaked 1.4 uA at ff_hot, so it is 0.35 um long.')
-o.append(pdev('XRS', 'cx', 'enb', 'pd', 20, p['lrs'], p['nrs'], 'enable, 20 mV at 130 uA'))
-o.append(pdev('XRS2', 'cs', 'enb', 'cx', 20, 0.15, 2))
+o.append(pdev('XRS', 'cx', 'enb', 'pd', 20, p['lrs'], p['nrs'], 'enable, 75 mV at 151 uA'))
+o.append(pdev('XRS2', 'cs', 'enb', 'cx', 20, 0.15, 2, '39 mV'))
 o.append(dev('XRC', 'cx', 'enb', 'vss', 1, 0.15))
 for i in range(int(p['ntail'])):
-    o.append(pdev(f'XRT{i + 1}', 'pd', 'pt', 'vdd', p['wtail'], 0.5, 1, '17 uA a finger, 151 uA at tt' if i == 0 else None))
+    o.append(pdev(f'XRT{i + 1}', 'pd', 'pt', 'vdd', p['wtail'], 0.5, 1, '17 uA a finger, 151 uA at tt, 0.54 V across, the edge of saturation' if i == 0 else None))
 for i in range(int(p['nmirror'])):
     o.append(finger(f'XRM{i + 1:02d}', 'md', 'mn', 'vss', 'mirror diode, a tail finger, so its gate sits near k' if i == 0 else None))
 for i in range(int(p['nmirror'])):
@@ -151,7 +148,7 @@ o.append(dev('XRE', 'od', 'en', 'ngate', p['wmsw'], 0.15, 1, 'matched to XRD, so
 o.append('')
 o.append('* RESTORE TAIL BIAS')
 o.append('* Sixteen fingers in series at the keeper\'s voltage draw I/16, 0.31 uA, through sixteen PMOS')
-o.append('* fingers in series, which set pt for about 15 uA a tail finger. It runs in sleep, so pt is')
+o.append('* fingers in series, which set pt for about 17 uA a tail finger. It runs in sleep, so pt is')
 o.append('* ready at wake.')
 for i in range(16):
     a = 'pt' if i == 0 else f'rp{i}'

@@ -223,7 +223,7 @@ The third review found that the held bias did not last a long sleep and that sta
      - blocks the design at ss_cold
      - The reference stays on a real diode with a cascode on its drain, so the pin sits at the diode's gate. The pin's charge lands on the diode, and the restore isolates ngate from it.
      - ``tail_ratio`` (pin voltage and ratio); ``restore_step`` with 1 pF on iref
-     - The pin sits at 590 mV (ff_hot) to 705 mV (ss_cold) while enabled, and the mirror's ratio error at code 8 is -4.6% (ss_cold) to +0.6% (ff_hot), schematic. With 1 pF on iref the wake rows are not run; ``restore_step`` gives the settling above.
+     - The pin sits at 589 mV (ff_hot) to 705 mV (ss_cold) while enabled, and the mirror's ratio error at code 8 is -5.0% (ss_cold) to 0.0% (ff_hot), schematic. With 1 pF on iref the wake rows are not run; ``restore_step`` gives the settling above.
    * - Y3
      - A restore from 0 V cannot carry a 40 ns start-up at ss_cold, because the imbalance decays while the tail builds.
      - misses startup

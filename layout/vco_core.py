@@ -26,8 +26,6 @@ ENABLE = dict(w=6, l=0.15, fingers=8)
 KEEP_ALIVE = dict(w=0.42, l=3.3)
 BLOCK = dict(w=10, l=0.15)                  # iref block switch, two fingers
 PATH = dict(w=4, l=0.15)                    # diode path, and the restore's drain switches
-CATCH = dict(w=4, l=0.35, lvt=True)
-CATCH_SWITCH = dict(w=2, l=0.15)
 SLEEP = dict(w=1, l=0.15)                   # sleep switches, XRC, the enable complement's PMOS
 INVERTER = dict(w=0.5, l=0.15)
 KEEPER_N = dict(w=8, l=4)                   # XKN1, and each of the eight units of XKN2
@@ -719,7 +717,6 @@ class Risers:
 SWITCHES = [
     ("n", BLOCK, ("iref", "g", "iref"), "en"),     # XB
     ("n", PATH, ("g", "casc"), "en"),              # XPATH
-    ("n", CATCH_SWITCH, ("cd", "vss"), "en"),      # XCS
     ("n", INVERTER, ("enb", "vss"), "en"),         # XIN
     ("n", SLEEP, ("mn", "k", "g"), "enb"),         # XMK, XGK
     ("n", SLEEP, ("k", "ngate"), "enb"),           # XNK
@@ -727,9 +724,8 @@ SWITCHES = [
     ("n", PATH, ("od", "ngate"), "en"),            # XRE
     ("n", SLEEP, ("cx", "vss"), "enb"),            # XRC
     ("p", SLEEP, ("enb", "vdd"), "en"),            # XIP
-    ("p", CATCH, ("cd", "iref"), "k"),             # XCA
 ]
-CHANNEL = ["enb", "mn", "md", "od", "cx", "casc", "cd", "ngate", "en", "iref", "g", "k"]
+CHANNEL = ["enb", "mn", "md", "od", "cx", "casc", "ngate", "en", "iref", "g", "k"]
 SWITCH_START = -19.5
 
 

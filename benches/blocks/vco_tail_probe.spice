@@ -6,16 +6,12 @@ XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * REFERENCE
-* The blocked iref pin sits at the reference's own supply through sleep, and at wake its
-* charge lands on g. The block switch is wide and the level shift is a cascode, not a resistor,
-* so the diode can sink that charge at once.
-XB iref en g vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ iref block, 0.3 kohm on
+* The blocked iref pin rises to the reference's compliance through sleep, and at wake its
+* charge lands on g, which the diode sinks within a few ns. The level shift is a cascode, not
+* a resistor, so nothing slows that.
+XB iref en g vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ iref block, 2 mV at 20 uA
 XPATH g en casc vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode path, open in sleep
-* The blocked pin rises to the source's compliance in sleep. At wake the catch takes its charge
-* down to g plus a PMOS threshold, so the diode's gate sinks only the rest.
-XCA cd k iref vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once the pin is within a threshold of g
-XCS cd en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ open in sleep, when the pin sits at the compliance
-XC1 casc vb ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, ref near the tail fingers' drains
+XC1 casc vb ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, ref 0.48 V at tt, the fingers 0.27 V
 XC2 casc vb ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XC3 casc vb ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XC4 casc vb ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -84,19 +80,20 @@ XMK k enb mn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58
 * RESTORE
 * A unity-gain amplifier from the diode's gate g to the finger gates ngate. It sources and
 * sinks up to its tail current, so it pulls ngate either way at the same rate.
-* Dominant pole at ngate, about 0.6 mS into the 1.3 pF of the finger gates. The loop has 20 dB
-* at low frequency and crosses unity at 72 MHz with 105 degrees of margin (restore_step, tt).
-* Mirror pole at mn, 1 mS into 0.5 pF, about 320 MHz, with its zero at twice that.
+* Dominant pole at ngate, 1 mS of the pair into the finger gates and, through 2 kohm, the sinks.
+* The loop has 20 dB at low frequency and crosses unity at 72 MHz with 105 degrees of margin
+* (restore_step, tt).
+* Mirror pole at mn, 1.5 mS into about 0.55 pF, near 400 MHz, with its zero at twice that.
 * The common source is a node of the pair alone, above 2 GHz.
 XRA mn g cs vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=16 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ input, 75 uA a side at tt
 XRB ngate fb cs vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=16 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ feedback input, matched to XRA
 * The enable is a T. Its middle is grounded in sleep, so the inner switch sees a negative gate
 * drive and the pair passes nothing to k. The outer switch has the whole supply across it then,
 * and at minimum length it leaked 1.4 uA at ff_hot, so it is 0.35 um long.
-XRS cx enb pd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=80 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3 $ enable, 20 mV at 130 uA
-XRS2 cs enb cx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XRS cx enb pd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=80 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3 $ enable, 75 mV at 151 uA
+XRS2 cs enb cx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 39 mV
 XRC cx enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT1 pd pt vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 17 uA a finger, 151 uA at tt
+XRT1 pd pt vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 17 uA a finger, 151 uA at tt, 0.54 V across, the edge of saturation
 XRT2 pd pt vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRT3 pd pt vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRT4 pd pt vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -143,7 +140,7 @@ XRE od en ngate vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8
 
 * RESTORE TAIL BIAS
 * Sixteen fingers in series at the keeper's voltage draw I/16, 0.31 uA, through sixteen PMOS
-* fingers in series, which set pt for about 15 uA a tail finger. It runs in sleep, so pt is
+* fingers in series, which set pt for about 17 uA a tail finger. It runs in sleep, so pt is
 * ready at wake.
 XRP01 pt pt rp1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode stack
 XRP02 rp1 pt rp2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
