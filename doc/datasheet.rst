@@ -24,7 +24,7 @@ The core (``vco_core``) contains the pair, the varactor, the bank and the tail, 
 
 Every figure in this datasheet names the run that made it and says whether it comes from the extracted core, the schematic or the model. The extraction holds wiring capacitance only, so the extracted core is the drawn ``vco_core`` with its wiring capacitance and no wire resistance, written "extracted core, capacitance only" below. The runs are these:
 
-- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit 024384a, on 8 cores (SIGNOFF PASS, 25 min 31 s for the whole of CI, 1513 s of it for the tests and both sign-off runs). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core (capacitance only) together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core. Its three planted faults, both buffer followers on one tank side, half the varactor and the keeper's feed cut, are caught by the rows buffer_swing_mid, tuning_span and wake_kept.
+- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit a8f9672, on 8 cores (SIGNOFF PASS, 22 min 42 s for the whole of CI, 1346 s of it for the tests and both sign-off runs). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core (capacitance only) together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core. Its three planted faults, both buffer followers on one tank side, half the varactor and the keeper's feed cut, are caught by the rows buffer_swing_mid, tuning_span and wake_kept.
 - The core run is the ``signoff run signoff/core.toml`` of the same CI run (SIGNOFF PASS, copied to ``build/ci/signoff/core``). It holds DRC, LVS, the C-only extraction and the core with the coil at three corners.
 - The model bench at the five corners (``make model``) and the records on the model (``make model-records``) are in Behavioural model and in ``doc/model_records.rst``. The records were made with the model fitted to the core before the keeper and the restore, and were not made again. The model bench at the five corners was run again on the present core.
 - The block benches of ``make review`` are recorded in ``doc/design_review.rst`` and ``doc/failures.rst``. Each names its netlist there.
@@ -115,7 +115,7 @@ The macro runs from one supply of 1.7 to 1.9 V over -40 to 85 C. It is judged at
 
 sf_cold gives the highest untrimmed frequency of the process, supply, temperature and MIM extremes. The 40 crossings of the five process corners with both temperature ends, both supply ends and MIM low and high are run once by ``make crossings``, outside CI.
 
-The reference on iref is a PMOS current source of 20 uA, whose drain rises to its own supply and whose current stops while the pin is blocked. The benches model it with a kit pfet_01v8 (L = 4 um, W = 8 um) from a 1.8 V bench supply, and put 100 fF on the iref net. The restore was also run with 1 pF on the net (Sleep and wake timing), where the tail takes up to 25 ns to settle within 5%, against 10.6 ns with 100 fF. The wake rows were run with 100 fF only.
+The reference on iref is a PMOS current source of 20 uA, whose drain rises to its own supply and whose current stops while the pin is blocked. The benches model it with a kit pfet_01v8 (L = 4 um, W = 8 um) from a 1.8 V bench supply, and put 100 fF on the iref net. The restore was also run with 1 pF on the net (Sleep and wake timing), where the tail takes up to 25.7 ns to settle within 5%, against 10.6 ns with 100 fF. The wake rows were run with 100 fF only.
 
 The benches drive the macro as follows, and its figures hold for these conditions:
 
@@ -223,7 +223,7 @@ The codes that the trim chose in the sign-off run (trim bench, extracted core, c
      - 6
    * - ten samples at tt
      - 6 on every sample
-     - 5 to 8
+     - 6 to 8
 
 The amp codes spread wider over the samples than the band codes, mostly through the restore's offset, which moves the tail current by about 2% per mV (Enable, sleep and wake).
 
@@ -265,13 +265,13 @@ The restore and the keeper have block benches of their own (``make review``), on
      - -7.6 to +6.9 mV over the five corners and the 40 crossings
      - ``restore_step``, schematic
    * - tail current within 5% after the en edge, kept state and band edges, 100 fF on iref
-     - 8.3 to 10.6 ns at the five corners, 8.1 to 12.0 ns over the 40 crossings (the plan's budget is 2 ns)
+     - 8.3 to 10.6 ns at the five corners, 8.1 to 11.8 ns over the 40 crossings (the plan's budget is 2 ns)
      - ``restore_step``, schematic
    * - the same with 1 pF on iref
-     - 17.1 to 25.0 ns at the five corners
+     - 17.3 to 25.7 ns at the five corners
      - ``restore_step``, schematic
    * - the same after a kick of 0.12 pC up and down on ngate
-     - 11.5 to 14.2 ns up, 4.2 to 7.3 ns down, at the five corners
+     - 11.5 to 14.2 ns up, 4.1 to 7.3 ns down, at the five corners
      - ``restore_step``, schematic
    * - restore loop: gain at low frequency, unity-gain frequency, phase margin
      - 18 to 23 dB, 60 to 90 MHz, 103.5 to 106.3 degrees
@@ -370,7 +370,7 @@ The specification holds the frequency error to 0.5% at tt only. The side-by-side
 Layout
 ------
 
-The core is drawn by ``layout/vco_core.py`` with gdstk into ``build/gds/vco_core.gds`` (``make layout``), and no GDS is committed. It measures 280.2 um along the tank axis by 44.4 um (the bounding box of the GDS from ``make layout``), and the core run reports an area of 12441 um\ :sup:`2`. The NMOS and PMOS pairs are common-centroid quads, the varactor pair is mirrored about the tank axis, and the bank is one mirrored column of unit cells a side with the fixed pads below it. The tail units are interdigitated with dummies at both ends. Below them a row of switches, the restore (its input pair in common centroid and its mirror interleaved, each with a dummy at both ends) and the keeper close the strip. The tank nets run on met4 to the edge where the coil connects, and every port is labelled on metal in the top cell.
+The core is drawn by ``layout/vco_core.py`` with gdstk into ``build/gds/vco_core.gds`` (``make layout``), and no GDS is committed. It measures 279.3 um along the tank axis by 44.4 um (the bounding box of the GDS from ``make layout``), and the core run reports an area of 12401 um\ :sup:`2`. The NMOS and PMOS pairs are common-centroid quads, the varactor pair is mirrored about the tank axis, and the bank is one mirrored column of unit cells a side with the fixed pads below it. The tail units are interdigitated with dummies at both ends. Below them a row of switches, the restore (its input pair in common centroid and its mirror interleaved, each with a dummy at both ends) and the keeper close the strip. The tank nets run on met4 to the edge where the coil connects, and every port is labelled on metal in the top cell.
 
 .. figure:: vco_core_layout.png
 
@@ -387,9 +387,9 @@ The core run checks the present drawing as follows:
    * - DRC (Magic)
      - No violation. Density rules are not run on the core, and antenna rules are not run.
    * - LVS (netgen)
-     - 344 devices and 16 ports match the core's schematic.
+     - 342 devices and 16 ports match the core's schematic.
    * - Extraction
-     - C only, 1432 fF of wiring. Wire resistance is not extracted.
+     - C only, 1414 fF of wiring. Wire resistance is not extracted.
    * - Core with the coil (``core_osc``)
      - 2381.9 MHz at tt, 2326.5 MHz at ss_cold and 2433.5 MHz at ff_hot, at mid codes with 60 fF a side standing in for the buffer and detector inputs.
    * - Planted faults
@@ -400,7 +400,7 @@ What is not verified
 
 Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 ns budget and the parts of the plan not built yet (``signoff/pending``). The points below were not run, or were run only in part, or miss a budget of the plan while the row it protects holds.
 
-- The CI run took 25 min 31 s on 8 cores, within the aim of 30 minutes. The trims at the five corners and on the ten samples take most of it.
+- The CI run took 22 min 42 s on 8 cores, within the aim of 30 minutes. The trims at the five corners and on the ten samples take most of it.
 - Budgets of the plan that are still missed, each with the row that still holds (``doc/failures.rst``):
 
   - tail droop from 0.4 V to 0.15 V on the tail node, 8.1% at ss_cold against 5% (``tail_ratio``, schematic)
@@ -414,7 +414,7 @@ Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 n
 - After a wake the envelope overshoots its final value by up to 4.9 dB (ff_hot, mid codes), because the tail runs high until the restore settles, about 10 ns. The start-up rows count the overshoot, since the envelope must stay within 1 dB of its final value, and they are met. A peak of the tank above its trimmed amplitude for a few ns after wake was not judged against any limit.
 - The deep n-well NMOS pair, proposed for the stack at ss_cold, is not built.
 - The restore misses the plan's 2 ns budget (Sleep and wake timing, ``doc/failures.rst``), and stands on the pending list. Its bench, ``restore_step``, and the keeper's ``power_up`` run on the schematic only. The wake rows run the extracted core (capacitance only).
-- Over ten mismatch samples at tt the kept value lies within -5.2 and +6.8 mV of the enabled one, and the restore's offset within -5.1 and +4.4 mV (``restore_step``, schematic). Mismatch was not combined with the other corners, where the kept value already sits up to 7.6 mV from the enabled one, so a sample beyond the keeper's 15 mV band is possible there. The wake rows judge the band's edges, not beyond them.
+- Over ten mismatch samples at tt the kept value lies within -2.5 and +4.8 mV of the enabled one (sigma 2.4 mV), and the restore's offset within -2.1 and +3.7 mV (sigma 2.1 mV) (``restore_step``, schematic). Mismatch was not combined with the other corners, where the kept value already sits up to 7.6 mV from the enabled one, so a sample beyond the keeper's 15 mV band is possible there. The wake rows judge the band's edges, not beyond them.
 - The detector offset was measured on the first circuit only, and mismatch was run only on the trim rows, with ten fixed-seed samples at tt.
 - Only the core is drawn. The coil is a lumped model with no layout, and the buffer and detector are schematics with estimated wire loads. The extraction holds capacitance only. Antenna and density rules were not run on the core.
 - The phase noise is an estimate from .noise, as described above.

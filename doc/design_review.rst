@@ -159,7 +159,7 @@ Rows W1 to W5 and W7 describe the hold circuit of that revision (a 12 pF capacit
      - risks tank_amplitude
      - Eleven always-on units of 15 uA beside the binary ones, so the tail is Iu (11 + code); the amp line is trusted only between readings two codes apart.
      - the trim's amp_code at the corners, samples and crossings (extracted, capacitance only)
-     - Code 8 gives 317 mV at tt (osc, band 8, CI run of commit 024384a, extracted, capacitance only). Trimmed amp codes 6 to 9 at the five corners and 5 to 8 on the ten samples in that run, and 4 to 9 at the 40 crossings (``doc/crossings.rst``).
+     - Code 8 gives 317 mV at tt (osc, band 8, CI run of commit a8f9672, extracted, capacitance only). Trimmed amp codes 6 to 9 at the five corners and 6 to 8 on the ten samples in that run, and 4 to 9 at the 40 crossings (``doc/crossings.rst``).
    * - W9
      - The extracted wiring adds tank capacitance and pushes the needed code toward the end of the bank.
      - risks freq_trimmed
@@ -171,7 +171,7 @@ Rows W1 to W5 and W7 describe the hold circuit of that revision (a 12 pF capacit
      - misses freq_trimmed
      - Units of 28.5 fF (3.6 um), steps 15 to 21 MHz at tt, and the pad centred for the asymmetric spread. sf_cold is a locked corner.
      - the freq_trimmed rows at the five corners and the samples; the trim at every crossing (extracted, capacitance only)
-     - Steps 13.8 to 25.7 MHz over the five corners (``band_sweep``). Trimmed error -11.6 to 4.4 MHz at the corners and 2.8 to 5.1 MHz on the samples (CI run of commit 024384a). At the 40 crossings the trimmed error lies between -11.7 and 8.2 MHz with band codes 1 to 14, start-up at most 28.9 ns, tank amplitude 271 to 335 mV and buffer swing at least 167 mV (``doc/crossings.rst``).
+     - Steps 13.8 to 25.7 MHz over the five corners (``band_sweep``). Trimmed error -11.6 to 4.4 MHz at the corners and 4.2 to 5.3 MHz on the samples (CI run of commit a8f9672). At the 40 crossings the trimmed error lies between -11.7 and 8.2 MHz with band codes 1 to 14, start-up at most 28.9 ns, tank amplitude 271 to 335 mV and buffer swing at least 167 mV (``doc/crossings.rst``).
    * - W11
      - At -40 C with MIM low the detector reads above its range and the trim stopped at step 1.
      - misses every trim row at a cold corner
@@ -199,19 +199,19 @@ The third review found that the held bias did not last a long sleep and that sta
      - misses startup in ordinary use
      - The hold is gone. A beta-multiplier keeper, about 1 uA with the restore's bias, feeds a sixteen-finger series copy of the diode, whose voltage k stands on the diode's gate, on ngate and on the restore's mirror while en is low, and feeds the keep-alive leg through ngate.
      - ``keeper_band`` and ``wake_kept`` at the five corners; ``wake_band_low`` and ``wake_band_high``; ``power_up`` for the keeper's settling
-     - The kept value lies 0.8 to 7.9 mV from the enabled one at the five corners (``keeper_band``), and start-up from it takes 14.8 to 28.9 ns (``wake_kept``), extracted, capacitance only. After power-up the keeper is within 15 mV in 6.5 to 12.9 us (``power_up``, schematic). The disabled current is the disabled_current row of Table 1. Met.
+     - The kept value lies 0.8 to 7.9 mV from the enabled one at the five corners (``keeper_band``), and start-up from it takes 14.7 to 28.5 ns (``wake_kept``), extracted, capacitance only. After power-up the keeper is within 15 mV in 6.5 to 12.9 us (``power_up``, schematic). The disabled current is the disabled_current row of Table 1. Met.
    * - X2
      - The diode restored nbias through two 1/0.5 um switches with a time constant of about 170 ns.
      - degrades startup and frequency settling
      - A five-transistor amplifier drives ngate from the diode's gate at unity gain, 151 uA at tt. The buffer and detector sinks hang on ngate through 2 kohm.
      - ``restore_step`` at the five corners and the 40 crossings, 100 fF and 1 pF on iref, kicks of 0.12 pC both ways, loop gain
-     - The tail current is within 5% 8.3 to 10.6 ns after the en edge with 100 fF (8.1 to 12.0 ns over the crossings) and 17.1 to 25.0 ns with 1 pF, schematic. The plan's 2 ns is missed after three recorded attempts (``doc/failures.rst``, Restore within 2 ns) and stands on the pending list; the wake rows, which judge the start-up it serves, are met.
+     - The tail current is within 5% 8.3 to 10.6 ns after the en edge with 100 fF (8.1 to 11.8 ns over the crossings) and 17.3 to 25.7 ns with 1 pF, schematic. The plan's 2 ns is missed after three recorded attempts (``doc/failures.rst``, Restore within 2 ns) and stands on the pending list; the wake rows, which judge the start-up it serves, are met.
    * - X3
      - Start-up was judged at 0.9 V only; at ss_cold with the trimmed codes it took 38.0 ns at vtune 0.2 V against 28.9 ns at 0.9 V.
      - risks startup where the loop leaves vtune
      - The wake benches also start at 0.2 and 1.6 V of tuning.
      - ``wake_vtune`` at the five corners
-     - 13.8 to 35.9 ns, the slowest at ss_cold and 0.2 V, against 27.4 ns at 1.6 V there (extracted, capacitance only). Met.
+     - 13.7 to 35.5 ns, the slowest at ss_cold and 0.2 V, against 27.1 ns at 1.6 V there (extracted, capacitance only). Met.
    * - Y1
      - A follower inside a loop around the diode, with at most 60 uA, had a phase margin of about 20 degrees with 100 fF on iref and pulled nbias down only at its bias current.
      - blocks the design
@@ -229,4 +229,4 @@ The third review found that the held bias did not last a long sleep and that sta
      - misses startup
      - nbias never falls far: the keeper holds it within 15 mV, and the first enable after power-up that comes before the keeper settles is a cold start, printed and not judged.
      - ``wake_band_low`` and ``wake_band_high`` at the five corners; ``power_up``
-     - 15 mV below the enabled nbias start-up takes 17.5 to 32.3 ns, the slowest at ss_cold, and 15 mV above it 13.1 to 23.7 ns (extracted, capacitance only). A cold start, en 10 ns after the supply, takes 5.5 to 11.9 us (``power_up``, schematic). Met.
+     - 15 mV below the enabled nbias start-up takes 17.3 to 31.9 ns, the slowest at ss_cold, and 15 mV above it 12.9 to 23.5 ns (extracted, capacitance only). A cold start, en 10 ns after the supply, takes 5.5 to 11.9 us (``power_up``, schematic). Met.

@@ -173,12 +173,20 @@ Restore within 2 ns
 -------------------
 The restore's budget is a tail current within 5% of its enabled value from 2 ns after the en edge. It is not met. Three attempts are recorded here, each from ``restore_step`` on the schematic at tt.
 
-1. A catch device on the iref pin (a low-threshold PMOS from the pin to ground, gated by k and later by g), meant to take the blocked pin's charge down to a threshold above the diode before it reached g. It gave no gain, because the iref block switch is wide and closes in the same edge, so the pin's charge is shared onto g at once. At 2 ns the error stayed at 63% and at 3 ns at 29%. On the present tail a 0.42 um catch in place of the 4 um one settled in 10.01 ns against 10.05 ns at tt, so the catch was removed from schematic and drawing.
+1. A catch device on the iref pin (a low-threshold PMOS from the pin to ground, gated by k and later by g), meant to take the blocked pin's charge down to a threshold above the diode before it reached g. It gave no gain, because the iref block switch is wide and closes in the same edge, so the pin's charge is shared onto g at once. At 2 ns the error stayed at 63% and at 3 ns at 29%. On the present tail a 0.42 um catch in place of the 4 um one settled in 10.01 ns against 10.05 ns at tt, so the catch was removed from schematic and drawing. Over the five corners the 100 fF cases did not move, and with 1 pF the slowest settling went from 25.0 to 25.7 ns (ss_cold), which the start-up rows, run with 100 fF, do not see.
 2. Isolation of the sinks behind 50 kohm, which took their enable kick off the restore (error 56% at 2 ns, within 5% after 5.5 ns). It moved the kick to nbias and the buffer's current for 100 ns, as noted above, and was undone.
 3. A smaller input pair (8 and 4 fingers in place of 16) to cut the capacitance on g, and a smaller restore tail: 65% and 68% at 2 ns, no better.
 
-The charge that lands on g at wake (the iref pin's 100 fF falling from the compliance to the diode, and the switches' own channel charge) sets an error area of about Q / gm of the diode, roughly 290 mV ns at 100 fF, and a linear buffer passes that area to ngate. Only a diode far stronger than 20 uA allows, or a pin that does not rise in sleep, would shrink it, and the disabled current forbids the latter. The best figures are those of the present design: within 5% after 8.3 to 10.6 ns from the kept state and the band edges with 100 fF, and after 17.1 to 25.0 ns with 1 pF, at the five corners (``restore_step``, schematic). The item is open in ``signoff/pending``. The wake benches judge what it costs the start-up.
+The charge that lands on g at wake (the iref pin's 100 fF falling from the compliance to the diode, and the switches' own channel charge) sets an error area of about Q / gm of the diode, roughly 290 mV ns at 100 fF, and a linear buffer passes that area to ngate. Only a diode far stronger than 20 uA allows, or a pin that does not rise in sleep, would shrink it, and the disabled current forbids the latter. The best figures are those of the present design: within 5% after 8.3 to 10.6 ns from the kept state and the band edges with 100 fF, and after 17.3 to 25.7 ns with 1 pF, at the five corners (``restore_step``, schematic). The item is open in ``signoff/pending``. The wake benches judge what it costs the start-up.
 
 Ideal reference in tail_ratio
 -----------------------------
 ``tail_ratio`` fed iref from an ideal 20 uA source with 10 Mohm across it. In its disabled run the blocked pin then rose to 44.5 V at ff_hot, leaked through the block switch into g and lifted k by 58 mV, and the disabled current it printed moved with the sinks' stand-ins (0.197 against 0.397 uA). The 10 Mohm also added 0.12 uA to the reference, which read the mirror ratio 0.6% high. The bench now uses the same source as ``restore_step``, which stops at the supply: 0.197 uA at ff_hot, and a ratio error at code 8 of -2.5% at tt and -5.0% at ss_cold, where the cascode holds the diode's drain at 0.48 V against the fingers' 0.27 V. Its stand-in sinks are now the shared ``benches/blocks/sinks.spice``.
+
+A dead tank as an error
+-----------------------
+In the first CI run with the keeper fault planted, ``wake_kept`` stopped with "fewer than two whole half periods in the window", because the tank never started. signoff counts a bench that gives no value as an error, not as a failing row, so the fault was not caught. A wake run whose tank stays below 1 mV over its last 10 ns now prints the run's length after the edge as the start-up time, a lower bound, and the fault fails ``wake_kept`` with 60 ns at every corner. A tank that still grows at the end of the run stays an error.
+
+CI over 30 minutes
+------------------
+That first CI run took 37 min 11 s on 8 cores, 893 s of it for the planted faults. The buffer fault reran the whole trim at each corner to reach the buffer_swing row. It now aims at a row of the project's own on the osc bench's buffer swing at mid codes (``buffer_swing_mid``, at least 100 mV), which it reruns in about a minute, and the next two CI runs took 25 min 31 s and 22 min 42 s.

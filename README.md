@@ -8,7 +8,7 @@ mysid-tank is a 2.45 GHz LC VCO macro in SKY130 for the synthesizer of a duty-cy
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | one supply |
 | en | in | 0 or vdd | enable, active high |
-| iref | in | 20 uA, at 641 mV tt, 705 mV ss_cold, 626 mV ss_hot, 589 mV ff_hot and 655 mV sf_cold while enabled | reference current from a PMOS source, sunk by the mirror diode while en is high and blocked while en is low, so the pin draws only leakage in sleep and rises to the source's compliance. With 100 fF on the net the tail current is within 5% of its enabled value at most 10.6 ns after the en edge, and with 1 pF at most 25.0 ns, at the five corners (`restore_step`, schematic). The mirror's ratio error at code 8 is -2.5% tt, -5.0% ss_cold, -2.4% ss_hot, 0.0% ff_hot and -3.0% sf_cold (`tail_ratio`, schematic), and the restore's offset spreads from -5.1 to +4.4 mV over ten mismatch samples at tt (about 2% of tail current per mV, `restore_step`, schematic). The amp trim absorbs both |
+| iref | in | 20 uA, at 641 mV tt, 705 mV ss_cold, 626 mV ss_hot, 589 mV ff_hot and 655 mV sf_cold while enabled | reference current from a PMOS source, sunk by the mirror diode while en is high and blocked while en is low, so the pin draws only leakage in sleep and rises to the source's compliance. With 100 fF on the net the tail current is within 5% of its enabled value at most 10.6 ns after the en edge, and with 1 pF at most 25.7 ns, at the five corners (`restore_step`, schematic). The mirror's ratio error at code 8 is -2.5% tt, -5.0% ss_cold, -2.4% ss_hot, 0.0% ff_hot and -3.0% sf_cold (`tail_ratio`, schematic), and the restore's offset spreads from -2.1 to +3.7 mV (sigma 2.1 mV) over ten mismatch samples at tt (about 2% of tail current per mV, `restore_step`, schematic). The amp trim absorbs both |
 | vtune | in | 0.2 to 1.6 V | fine tuning, frequency rises with vtune |
 | band3..band0 | in | 0 or vdd | bank code, band3 is the MSB |
 | amp3..amp0 | in | 0 or vdd | tail current Iu (11 + code), Iu = 15 uA |
