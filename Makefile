@@ -57,6 +57,7 @@ review:
 	signoff sim $(BLOCKS) bank_steps --corner ss_cold,ff_hot
 	signoff sim $(BLOCKS) band_sweep --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
 	signoff sim $(BLOCKS) kick_step --corner tt
+	signoff sim $(BLOCKS) wake_settle --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 5
 
 # The codes that the wake benches start from: the trim at the five corners on the extracted
 # core. Run it again after any change to the core.
@@ -70,7 +71,7 @@ codes: layout
 # so the table is still written then and the target fails afterwards. Any other status
 # leaves the committed table as it was.
 CROSSINGS = $(shell sed -n 's/^name = "\(x_[^"]*\)"/\1/p' benches/crossings.toml | paste -sd, -)
-CROSSING_BENCHES = pair_stack varactor_cv bank_steps tail_ratio buffer_gain detector_transfer trim
+CROSSING_BENCHES = pair_stack varactor_cv bank_steps tail_ratio buffer_gain detector_transfer tune_sweep trim
 
 crossings: layout
 	signoff sim $(BLOCKS) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings; \

@@ -17,6 +17,7 @@ FIGURES = {
     "tail_ratio": ("i_code8_ua", "droop_pct"),
     "buffer_gain": ("gain", "buf_mv", "sink_min_mv"),
     "detector_transfer": ("det_a300_mv", "settle_ns"),
+    "tune_sweep": ("span_code0_mhz", "span_code15_mhz", "kvco_min_mhz_per_v", "kvco_max_mhz_per_v", "fall_mhz"),
     "trim": ("untrimmed_err_mhz", "freq_err_mhz", "band_code", "amp_code", "amp_mv", "buf_mv", "startup_ns"),
 }
 LINE = re.compile(r"^([a-z_0-9]+)\s*=\s*(\S+)\s*$")
@@ -124,7 +125,7 @@ def main():
            "``signoff sim benches/blocks.toml`` with each block's shortest bench and the trim at every",
            "crossing of ``benches/crossings.toml``. A corner is named x_PROCESS_TEMPERATURE_SUPPLY_PASSIVES,",
            "where cold is -40 C, hot is 85 C and the passives are the kit's MIM and poly corners.",
-           "The trim runs the whole circuit on the extracted core (vco_core drawn and extracted with its",
+           "The trim and the tuning sweep run the whole circuit on the extracted core (vco_core drawn and extracted with its",
            "wiring capacitance, buffer and detector from their schematics); the block benches load their",
            "block alone from its schematic.",
            "A figure that a run did not print is written as missing, and a trim that stopped names its step.",

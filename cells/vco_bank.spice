@@ -20,11 +20,11 @@ X3H tankp tankn band3 vdd vss vco_bank_unit
 
 * FIXED PAD
 * Sized on the extracted core, whose tank wiring it absorbs. The pad puts
-* 2.45 GHz near code 6 at tt, not code 8, because the spread is lopsided: about
-* code 1.4 at 85 C, 1.9 V and MIM high and code 13.9 at sf_cold with MIM low,
-* leaving a spare code at each end. About 1 MHz per fF a side.
-XPADP tankp vss sky130_fd_pr__cap_mim_m3_1 W=13.55 L=13.55 $ 376 fF
-XPADN tankn vss sky130_fd_pr__cap_mim_m3_1 W=13.55 L=13.55 $ 376 fF
+* 2.45 GHz at code 6.9 at tt, 3.1 at ss_cold and 12.2 at ff_hot, the ends of
+* the spread, so that the crossings keep a spare code at each end. About 1 MHz
+* per fF a side.
+XPADP tankp vss sky130_fd_pr__cap_mim_m3_1 W=12.0 L=12.0 $ 295 fF
+XPADN tankn vss sky130_fd_pr__cap_mim_m3_1 W=12.0 L=12.0 $ 295 fF
 .ends vco_bank
 
 .subckt vco_bank_unit tankp tankn bit vdd vss

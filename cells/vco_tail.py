@@ -11,7 +11,7 @@ import sys
 
 # sizes, overridable as name=value on the command line
 p = dict(wf=6, wen=6, nfen=8, wsw=3, kw=0.42, kl=3.3, wblock=10, wpath=4, wvb=6, nvb=4, rkeep=175, lkeep=17,
-         wswitch=1, cvb=2, win=5, nfin=16, lin=0.35, wtail=4, ntail=9, nmirror=16, wstack=1, riso=2, cpt=2, nrs=4, lrs=0.35, wmsw=4, probe=0)
+         wswitch=1, cvb=2, win=5, nfin=16, lin=0.35, wtail=4, ntail=9, nmirror=16, wstack=1, riso=2, cpt=2, nvf=2, wvp=4, nvo=8, wvd=2, lvd=1.35, nrs=4, lrs=0.35, wmsw=4, probe=0)
 for argument in sys.argv[1:]:
     key, value = argument.split('=')
     p[key] = float(value)
@@ -47,7 +47,7 @@ def finger(name, d, g='ngate', s='vss', note=None):
 
 o = []
 cell = 'vco_tail_probe' if p['probe'] else 'vco_tail'
-o.append(f'.subckt {cell} tail nbias iref en amp0 amp1 amp2 amp3 vdd vss')
+o.append(f'.subckt {cell} tail nbias varbias iref en amp0 amp1 amp2 amp3 vdd vss')
 o.append('* Written by cells/vco_tail.py; change the script, not this file.')
 
 # ENABLE COMPLEMENT
@@ -107,6 +107,23 @@ for i in range(16):
     b = f'ks{i + 1}' if i < 15 else 'vss'
     o.append(finger(f'XKS{i + 1:02d}', a, 'k', b))
 o.append(dev('XKC', 'vss', 'vb', 'vss', 5, 5, int(p['cvb']), 'vb decoupling, 0.4 pF'))
+
+# VARACTOR BIAS
+o.append('')
+o.append('* VARACTOR BIAS')
+o.append('* A diode fed from the mirror holds the varactor gates near 1.3 V above vss, so the supply')
+o.append('* does not move them. At wake the tank common mode falls from its park and drags the gates')
+o.append('* down through the coupling MIMs, and the bias must return them within tens of ns: 80 uA.')
+o.append('* In sleep the gates wait at vdd, which the fall brings near the bias at tt, and the branch is off.')
+for i in range(int(p['nvf'])):
+    o.append(finger(f'XVF{i + 1}', 'vfd', note='5 uA' if i == 0 else None))
+o.append(dev('XVE', 'vpg', 'en', 'vfd', p['wsw'], 0.15, 1, 'drain switch, as the legs have'))
+o.append(pdev('XVP', 'vpg', 'vpg', 'vdd', p['wvp'], 0.5, 2, 'moderate inversion, so the outputs keep 0.15 V at ss_cold'))
+for i in range(int(p['nvo'])):
+    o.append(pdev(f'XVO{i + 1}', 'varbias', 'vpg', 'vdd', p['wvp'], 0.5, 2, '80 uA in all' if i == 0 else None))
+o.append(dev('XVD', 'varbias', 'varbias', 'vds', p['wvd'], p['lvd'], 1, 'strongly inverted, so varbias rises with temperature'))
+o.append(dev('XVB', 'vds', 'en', 'vss', p['wsw'], 0.15, 2, 'open in sleep'))
+o.append(pdev('XVU', 'varbias', 'en', 'vdd', 1, 0.15, 1, 'sleep level'))
 
 # SLEEP SWITCHES
 o.append('')

@@ -1,4 +1,4 @@
-.subckt vco_tail tail nbias iref en amp0 amp1 amp2 amp3 vdd vss
+.subckt vco_tail tail nbias varbias iref en amp0 amp1 amp2 amp3 vdd vss
 * Written by cells/vco_tail.py; change the script, not this file.
 
 * ENABLE COMPLEMENT
@@ -69,6 +69,27 @@ XKS14 ks13 k ks14 vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=
 XKS15 ks14 k ks15 vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XKS16 ks15 k vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XKC vss vb vss vss sky130_fd_pr__nfet_01v8 L=5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ vb decoupling, 0.4 pF
+
+* VARACTOR BIAS
+* A diode fed from the mirror holds the varactor gates near 1.3 V above vss, so the supply
+* does not move them. At wake the tank common mode falls from its park and drags the gates
+* down through the coupling MIMs, and the bias must return them within tens of ns: 80 uA.
+* In sleep the gates wait at vdd, which the fall brings near the bias at tt, and the branch is off.
+XVF1 vfd ngate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 5 uA
+XVF2 vfd ngate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XVE vpg en vfd vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drain switch, as the legs have
+XVP vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ moderate inversion, so the outputs keep 0.15 V at ss_cold
+XVO1 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 80 uA in all
+XVO2 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XVO3 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XVO4 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XVO5 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XVO6 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XVO7 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XVO8 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XVD varbias varbias vds vss sky130_fd_pr__nfet_01v8 L=1.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strongly inverted, so varbias rises with temperature
+XVB vds en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ open in sleep
+XVU varbias en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sleep level
 
 * SLEEP SWITCHES
 * In sleep the kept voltage k stands on the diode's gate, the finger gates and the restore's

@@ -8,9 +8,17 @@ import gdstk
 # Every drawn size is here, in um. Finger widths follow the schematic's W/nf.
 PAIR_N = dict(w=4.5, l=0.15, fingers=5)     # a quad half; W=45 nf=9 does not split in two
 PAIR_P = dict(w=5, l=0.15, fingers=20)
-VARACTOR = dict(w=5, l=0.5, fingers=8)
+VARACTOR = dict(w=5, l=0.5, fingers=10)
+COUPLER = (2.95, 11.6, 61.2)                # capm x from the axis, inner and outer, and its length
+GATE_STRAP = (4.5, 9.5)                     # met3 from the varactor's gate bar to its coupler
+BIAS_RES = 20                               # XRP, XRN
+VARBIAS_X = 3.2                             # varbias met4 drops, clear of the band lines
+VB_DIODE = dict(w=2, l=1.35)                # XVD
+VB_PMOS = dict(w=4, l=0.5)                  # XVP and XVO1-8, two fingers each
+VB_FINGERS = 2                              # XVF
+VB_OUTPUTS = 8
 UNIT_CAP = 3.6                              # MIM W = L
-PAD_W, PAD_L = 13.55, 13.55
+PAD_W, PAD_L = 12.0, 12.0
 BANK_SWITCH = dict(w=8.5, l=0.15)
 PULL_DOWN = dict(w=0.42, l=6)
 PULL_UP = dict(w=0.42, l=2)
@@ -336,23 +344,61 @@ def pmos_pair(sheet, y):
 
 # VARACTOR
 def varactor(sheet, y):
+    """Both halves with their gate bars below, stacked up to the met3 straps that run down to
+    the couplers; then XRP and XRN across the axis, and varbias up to met4 at the axis.
+    Returns the lowest y used."""
     w, l, nf = VARACTOR["w"], VARACTOR["l"], VARACTOR["fingers"]
     half = nf * (l + SD) + SD
     gap = 1.2
+    bar_y = None
     for flip in (False, True):
         side = Sheet(sheet.cell, flip)
-        device = side.mos(-gap - half, y, w, l, nf, "p")
+        device = side.mos(-gap - half, y, w, l, nf, "p", bars=[(0, nf - 1, "bottom")])
         for sx in device["strips"]:
             side.via1(sx, y + w / 2)
         bx0, by0, bx1, by1 = device["bars"][0]
-        side.rect("met1", -TANK_X, by0, bx1, by1)
-        side.stack(-TANK_X, (by0 + by1) / 2, 1, 4)
+        bar_y = (by0 + by1) / 2
+        side.rect("met1", -GATE_STRAP[1], by0, bx1, by1)
+        for x in (-9.0, -7.0, -5.0):
+            side.stack(x, bar_y, 1, 3)
     sheet.rect("met2", -gap - half - 0.2, y + w / 2 - 0.2, gap + half + 0.2, y + w / 2 + 0.2)
     sheet.tap(-0.4, y + 0.3, 0.4, y + w - 0.3, "n")
     sheet.via1(0, y + w / 2)
-    sheet.rect("nwell", -gap - half - 0.4, y - 0.5, gap + half + 0.4, y + w + 0.5)
+    sheet.rect("nwell", -gap - half - 0.4, y - 1.0, gap + half + 0.4, y + w + 0.5)
     sheet.label("met2", "vtune", 0, y + w / 2)
-    return y + w + 0.67
+
+    # bias resistors, XRP gatep to varbias and XRN mirrored below it
+    upper, lower = y - 3.0, y - 5.6
+    middle = (upper + lower) / 2
+    x = -(BIAS_RES + 4.16) / 2
+    for row_y, flip in ((upper, False), (lower, True)):
+        side = Sheet(sheet.cell, flip)
+        (gate_x, _), (bias_x, _) = side.resistor(x, row_y, BIAS_RES)
+        side.stack(gate_x, row_y, 1, 3)
+        side.rect("met3", gate_x - 0.25, row_y - 0.25, -GATE_STRAP[0] - 0.5, row_y + 0.25)
+        side.via1(bias_x, row_y)
+        side.rect("met2", bias_x - 0.16, min(row_y, middle), bias_x + 0.16, max(row_y, middle))
+    sheet.rect("met2", x + 1.0 - 0.16, middle - 0.15, -x - 1.0 + 0.16, middle + 0.15)
+    for sign in (-1, 1):
+        sheet.stack(sign * VARBIAS_X, middle, 2, 4)
+    sheet.rect("met4", -VARBIAS_X - 0.25, middle - 0.25, VARBIAS_X + 0.25, middle + 0.25)
+    return dict(bar_y=bar_y, varbias_y=middle, bottom=lower - 0.95)
+
+
+def couplers(sheet, strap_top, top, units):
+    """XCP and XCN over the bank's switches, top plates joined to the tank through the unit
+    stripes, bottom plates on the gate straps."""
+    inner, outer, length = COUPLER
+    for flip in (False, True):
+        side = Sheet(sheet.cell, flip)
+        x0, x1 = -outer, -inner
+        side.rect("capm", x0, top - length, x1, top)
+        side.rect("met3", x0 - 0.14, top - length - 0.14, x1 + 0.14, top + 0.14)
+        side.rect("met3", -GATE_STRAP[1], top, -GATE_STRAP[0], strap_top)
+        for cy in units:
+            if top - length + 0.5 <= cy <= top - 0.5:
+                side.cuts("via3", x0 + 0.2, cy - 0.1, x1 - 0.2, cy + 0.1, 0.2, 0.2)
+                side.rect("met4", -MIM_X + UNIT_CAP / 2 - 0.35, cy - 0.25, x1 - 0.1, cy + 0.25)
 
 
 # BANK
@@ -795,6 +841,73 @@ def switches(sheet, top, risers):
     return dict(bottom=level[CHANNEL[-1]] - 0.25, ngate_y=level["ngate"])
 
 
+# VARACTOR BIAS
+def varactor_bias(sheet, top, varbias_y):
+    """XVB, XVD, XVE and XVF hang under the enable row's ground line, bars below; the PMOS
+    mirror XVP, XVO1-8 and the sleep switch XVU sit in a well under them. varbias rises on
+    met4 at the axis to the varactor. Returns the lowest y used."""
+    y1 = top - 0.5
+    switch = LEG_SWITCH["w"]
+    xvb = row(sheet, -12.0, y1 - switch, LEG_SWITCH, "n", ["vss", "vds", "vss"], ["en", "en"], sides={"en": "bottom"})
+    xvd = row(sheet, xvb["x1"] + 0.8, y1 - VB_DIODE["w"], VB_DIODE, "n", ["vds", "varbias"], ["varbias"],
+              sides={"varbias": "bottom"})
+    xve = row(sheet, 4.0, y1 - switch, LEG_SWITCH, "n", ["vfd", "vpg"], ["en"], sides={"en": "bottom"})
+    xvf = row(sheet, xve["x1"] + 0.8, y1 - MIRROR["w"], MIRROR, "n", ["vss", "vfd", "vss"], ["ngate"] * VB_FINGERS,
+              sides={"ngate": "bottom"})
+    for device in (xvb, xvf):
+        strap(sheet, device, "vss", top + 0.15)
+    track(sheet, xvb, "vds", y1 - 0.45, reach=[xvd["strips"][0]])
+    sheet.via1(xvd["strips"][0], y1 - 0.45)
+    track(sheet, xve, "vfd", y1 - 0.45, reach=[xvf["strips"][1]])
+    sheet.via1(xvf["strips"][1], y1 - 0.45)
+    track(sheet, xvd, "varbias", y1 - 1.2, reach=[0.0])
+    sheet.stack(0.0, y1 - 1.2, 2, 4)
+
+    # en on met2 to its riser, ngate on met1 to its spine
+    en_y = (xvb["bars"][0][1] + xvb["bars"][0][3]) / 2
+    for device in (xvb, xve):
+        bx0, by0, bx1, by1 = device["bars"][0]
+        sheet.via1((bx0 + bx1) / 2, en_y)
+    sheet.rect("met2", (xvb["bars"][0][0] + xvb["bars"][0][2]) / 2 - 0.16, en_y - 0.16, EN_X + 0.185, en_y + 0.16)
+    sheet.stack(EN_X, en_y, 2, 4)
+    ngate_y = line(sheet, xvf, "ngate", reach=[NGATE_X])
+    sheet.via1(NGATE_X, ngate_y)
+
+    # PMOS mirror, bar up, XVP's drain tied to it
+    pmos_top = y1 - MIRROR["w"] - 0.67 - 1.17
+    y0 = pmos_top - VB_PMOS["w"]
+    strips = ["vdd", "vpg"] + ["vdd", "varbias"] * VB_OUTPUTS + ["vdd"]
+    mirror = row(sheet, -8.0, y0, VB_PMOS, "p", strips, ["vpg"] * (len(strips) - 1))
+    tie(sheet, mirror, 1, mirror["bars"][0], "top")
+    level = row(sheet, mirror["x1"] + 0.9, y0, SLEEP, "p", ["varbias", "vdd"], ["en"])
+    vb_y = y0 + 0.5
+    track(sheet, mirror, "varbias", vb_y, reach=[level["strips"][0]])
+    sheet.via1(level["strips"][0], vb_y)
+    sheet.stack(0.0, vb_y, 2, 4)
+    sheet.rect("met4", -0.25, vb_y - 0.25, 0.25, varbias_y + 0.25)
+
+    # vpg and the sleep switch's en on met3
+    vx = xve["strips"][1]
+    sheet.via1(vx, y1 - 1.5)
+    sheet.via2(vx, y1 - 1.5)
+    bx0, by0, bx1, by1 = mirror["bars"][0]
+    sheet.via1(vx, (by0 + by1) / 2)
+    sheet.via2(vx, (by0 + by1) / 2)
+    sheet.rect("met3", vx - 0.25, (by0 + by1) / 2, vx + 0.25, y1 - 1.5)
+    bx0, by0, bx1, by1 = level["bars"][0]
+    gx, gy = (bx0 + bx1) / 2, (by0 + by1) / 2
+    sheet.stack(gx, gy, 1, 3)
+    sheet.via2(gx, en_y)
+    sheet.rect("met3", gx - 0.25, gy, gx + 0.25, en_y)
+
+    vdd_y = y0 - 1.25
+    for device in (mirror, level):
+        strap(sheet, device, "vdd", vdd_y + 0.15)
+    vdd_line(sheet, vdd_y, taps=(-10.0, 0.0, 8.5))
+    sheet.rect("nwell", -12.0, vdd_y - 0.5, level["x1"] + 1.0, pmos_top + 0.87)
+    return vdd_y - 0.6
+
+
 # RESTORE
 MIRROR_ORDER = "MOOMMOOMMOOMMOOM"           # XRM and XRO pairs on shared drains, common centroid
 PAIR_ORDER = "ABABABABBABABABA"             # XRA and XRB pairs on shared drains, common centroid
@@ -1016,10 +1129,11 @@ def build():
     top_edge = 0.0
     pmos = pmos_pair(sheet, top_edge - 1.0 - (2 * PAIR_P["w"] + 1.7 + 0.67))
     varactor_y = pmos["lower"] - 7.8
-    varactor(sheet, varactor_y)
-    unit_y = [varactor_y - 5.85 - (len(BIT_ORDER) - 1 - i) * UNIT_PITCH for i in range(len(BIT_ORDER))]
+    tuning = varactor(sheet, varactor_y)
+    unit_y = [tuning["bottom"] - 0.6 - (len(BIT_ORDER) - i) * UNIT_PITCH for i in range(len(BIT_ORDER))]
     for y, bit in zip(unit_y, BIT_ORDER):
         bank_unit(sheet, y, bit)
+    couplers(sheet, tuning["bar_y"] + 0.25, unit_y[-1] + UNIT_PITCH - 0.5, [y + 2.55 for y in unit_y])
     pad_y = unit_y[0] + 0.61 - 1.22 - (1.18 + PAD_L)
     pads(sheet, pad_y)
     nmos = quad(sheet, pad_y - 1.3 - 1.335 - 2 * PAIR_N["w"] - 1.7, PAIR_N, "n", TAIL_X + 0.16)
@@ -1045,7 +1159,8 @@ def build():
         sheet.via2(x, enable["tail_y"])
         sheet.rect("met3", x - 0.25, enable["tail_y"], x + 0.25, max(cy for bx, cy in nmos["buses"] if bx * sign > 0))
 
-    switch_y = enable_y - 5.12 - 0.75
+    bias_bottom = varactor_bias(sheet, enable_y - 0.75, tuning["varbias_y"])
+    switch_y = bias_bottom - 4.4
     switch_row(sheet, switch_y)
     for i, net in enumerate(["rail", "leg0", "leg1", "leg2", "leg3"]):
         risers.join(net, switch_y + 0.35 + 0.6 * i)

@@ -136,3 +136,19 @@ def test_envelope_times_stay_inside_the_record():
     value[::7] = 0.0
     times, peaks = measure.envelope(time, value)
     assert times.min() >= time[0] and times.max() <= time[-1]
+
+
+def test_frequency_from_reads_a_step_in_frequency_after_it():
+    time = numpy.linspace(0, 40e-9, 80001)
+    # 2.40 GHz until 20 ns, then 2.45 GHz, continuous in phase
+    phase = numpy.where(time < 20e-9, 2.40e9 * time, 2.40e9 * 20e-9 + 2.45e9 * (time - 20e-9))
+    value = numpy.sin(2 * numpy.pi * phase)
+    assert measure.frequency_from(time, value, 2e-9) == pytest.approx(2.40e9, rel=1e-4)
+    assert measure.frequency_from(time, value, 22e-9) == pytest.approx(2.45e9, rel=1e-4)
+
+
+def test_frequency_from_fails_without_enough_periods_after_the_start():
+    time = numpy.linspace(0, 10e-9, 20001)
+    value = numpy.sin(2 * numpy.pi * 2.45e9 * time)
+    with pytest.raises(MeasurementError, match="needed"):
+        measure.frequency_from(time, value, 8e-9)

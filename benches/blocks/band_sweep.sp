@@ -9,8 +9,10 @@ band_sweep: whole vco at 0.9 V tuning and amp code 8, frequency at each band cod
 .save v(xdut.tankp) v(xdut.tankn)
 
 .control
+* The supply source is a PWL, whose dc value is not the supply; its level after the ramp is.
 setplot const
-let supply = @vsupply[dc]
+let ramp = @vsupply[pwl]
+let supply = ramp[3]
 let freq = vector(16)*0
 
 * CODE SWEEP

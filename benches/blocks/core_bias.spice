@@ -10,5 +10,5 @@ vamp0 amp0 0 0
 vamp1 amp1 0 0
 vamp2 amp2 0 0
 xpair tankp tankn tail vdd 0 vco_pair
-xtail tail nbias iref en amp0 amp1 amp2 amp3 vdd 0 vco_tail
+xtail tail nbias varbias iref en amp0 amp1 amp2 amp3 vdd 0 vco_tail
 xcoil tankp tankn tankcm tank_coil

@@ -23,7 +23,7 @@ Vamp3 amp3 0 {vdd}
 Vhold hold 0 0.3
 Rhold hold tail 100
 Ctail tail 0 30f
-Xtail tail nbias iref en amp0 amp1 amp2 amp3 vdd 0 vco_tail
+Xtail tail nbias varbias iref en amp0 amp1 amp2 amp3 vdd 0 vco_tail
 
 * BUFFER AND DETECTOR SINKS, behind their own enable
 Vsinkd sinkd 0 0.5
@@ -49,7 +49,7 @@ Venp enp 0 {vdd}
 Vholdp holdp 0 0.3
 Rholdp holdp tailp 100
 Ctailp tailp 0 30f
-Xprobe tailp nbiasp irefp enp amp0 amp1 amp2 amp3 vdd 0 vco_tail_probe
+Xprobe tailp nbiasp varbiasp irefp enp amp0 amp1 amp2 amp3 vdd 0 vco_tail_probe
 Xsinksp sinkd nbiasp sinks
 .include benches/blocks/vco_tail_probe.spice
 

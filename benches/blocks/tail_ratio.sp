@@ -21,7 +21,7 @@ Ramp3 amp3in amp3 1k
 
 * TAIL
 Vtail tail 0 0.4
-Xtail tail nbias iref en amp0 amp1 amp2 amp3 vdd 0 vco_tail
+Xtail tail nbias varbias iref en amp0 amp1 amp2 amp3 vdd 0 vco_tail
 
 * BUFFER AND DETECTOR SINKS, behind their own enable
 Vsinkd sinkd 0 0.5

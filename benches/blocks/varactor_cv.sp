@@ -7,7 +7,7 @@ varactor_cv: large-signal C-V of the varactor at the corner's own tank common mo
 vgatep gatep 0 sin({vcm} {swing} {f0})
 vgaten gaten 0 sin({vcm} {-swing} {f0})
 vtuning tuning 0 {vtune_v}
-xvaractor gatep gaten tuning vco_varactor
+xvaractor gatep gaten tuning varbias 0 vco_varactor
 
 * FUNDAMENTAL CURRENT, INTEGRATED ON 1 F
 bquadrature 0 quadrature i = -i(vgatep) * cos(2 * 3.14159265 * f0 * time)

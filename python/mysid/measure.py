@@ -50,6 +50,16 @@ def frequency(time, value, periods=20, stop=None):
     return periods / span
 
 
+def frequency_from(time, value, start, periods=8):
+    """Frequency over the first `periods` whole periods after start."""
+    time, value = _checked(time, value)
+    crossings = rising_crossings(time, value)
+    crossings = crossings[crossings >= start]
+    if crossings.size < periods + 1:
+        raise MeasurementError(f"{crossings.size} rising crossings after {start:.4g} s, {periods + 1} needed")
+    return periods / (crossings[periods] - crossings[0])
+
+
 def _extremum(time, value, index):
     """Peak time and value from a parabola through three samples."""
     if index <= 0 or index >= value.size - 1:

@@ -188,7 +188,7 @@ class CoreBench:
     def tail_currents(self, tail_level):
         """The tail alone, from its schematic, with its output held at its mean level under the working drive."""
         lines = ["tail alone", f".include {self.header}", f".include {self.root / 'cells' / 'vco_tail.spice'}"]
-        lines += PINS.splitlines() + ["xtail tail nbias iref en amp0 amp1 amp2 amp3 vdd vss vco_tail",
+        lines += PINS.splitlines() + ["xtail tail nbias varbias iref en amp0 amp1 amp2 amp3 vdd vss vco_tail",
                                       f"vhold tail 0 {tail_level}", ".end"]
         self.spice.circuit(lines)
         currents = {}

@@ -15,6 +15,8 @@ TUNING_ENDS = (0.2, 1.6)
 SHORT_SLEEPS = (10, 20, 30, 100)   # ns
 FIRST_START = 40e-9                 # a full start before each short sleep
 AFTER_WAKE = 52e-9
+SETTLE_NS = 160                     # a wake long enough for the varactor gates to settle
+SETTLE_DELAYS = (40, 60, 100)       # ns after the edge
 
 
 class WakeError(RuntimeError):
@@ -103,6 +105,14 @@ def run(case, circuit, band, amp):
             value = startup_ns(circuit.wake(band, amp, tuning=tuning))
             yield f"startup_{tuning * 1e3:.0f}mv_ns", value
             yield "startup_ns", value
+    elif case == "settle":
+        circuit.START_NS = SETTLE_NS
+        record = circuit.wake(band, amp)
+        final = measure.frequency(record.time, record.tank, periods=20)
+        yield "freq_final_mhz", final / 1e6
+        for delay in SETTLE_DELAYS:
+            value = measure.frequency_from(record.time, record.tank, record.enable_time + delay * 1e-9)
+            yield f"freq_err_{delay}ns_mhz", (value - final) / 1e6
     elif case.startswith("short_") and case[6:].isdigit() and int(case[6:]) in SHORT_SLEEPS:
         yield "startup_ns", startup_ns(circuit.short_sleep(band, amp, int(case[6:]) * 1e-9))
     else:
@@ -112,7 +122,7 @@ def run(case, circuit, band, amp):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("wake failed: setup: give one case: kept, band_low, band_high, vtune or short_NS", file=sys.stderr)
+        print("wake failed: setup: give one case: kept, band_low, band_high, vtune, settle or short_NS", file=sys.stderr)
         return 2
     case = argv[0]
     try:
