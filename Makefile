@@ -10,7 +10,7 @@ all: typical
 # MAIN JOB AT TYPICAL
 typical:
 	signoff sim signoff/vco.toml osc --corner tt
-	signoff sim signoff/vco.toml trim --corner tt --samples 0
+	PYTHONPATH=python $(PYTHON) -m mysid trim --corner tt
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

@@ -24,11 +24,11 @@ The core (``vco_core``) contains the pair, the varactor, the bank and the tail, 
 
 Every figure in this datasheet names the run that made it and says whether it comes from the extracted core, the schematic or the model. The extraction holds wiring capacitance only, so the extracted core is the drawn ``vco_core`` with its wiring capacitance and no wire resistance, written "extracted core, capacitance only" below. The runs are these:
 
-- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit a8f9672, on 8 cores (SIGNOFF PASS, 22 min 42 s for the whole of CI, 1346 s of it for the tests and both sign-off runs). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core (capacitance only) together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core. Its three planted faults, both buffer followers on one tank side, half the varactor and the keeper's feed cut, are caught by the rows buffer_swing_mid, tuning_span and wake_kept.
+- The sign-off run is the ``signoff run signoff/vco.toml`` of one ``.ci/run`` on a clean clone of commit 5fc2ef1, on 8 cores (SIGNOFF PASS, 22 min 25 s for the whole of CI, 1333 s of it for the tests and both sign-off runs). Its folder was copied to ``build/ci/signoff/vco``. It simulates the extracted core (capacitance only) together with the coil, buffer and detector from their schematics, and judges ``model_agreement`` on the Verilog-A model against that core. Its three planted faults, both buffer followers on one tank side, a varactor of 4 fingers a side in place of 10 and the keeper's feed cut, are caught by the rows buffer_swing_mid, tuning_span and wake_kept.
 - The core run is the ``signoff run signoff/core.toml`` of the same CI run (SIGNOFF PASS, copied to ``build/ci/signoff/core``). It holds DRC, LVS, the C-only extraction and the core with the coil at three corners.
-- The model bench at the five corners (``make model``) and the records on the model (``make model-records``) are in Behavioural model and in ``doc/model_records.rst``. The records were made with the model fitted to the core before the keeper and the restore, and were not made again. The model bench at the five corners was run again on the present core.
+- The model bench at the five corners (``make model``) and the records on the model (``make model-records``) are in Behavioural model and in ``doc/model_records.rst``. The records were made with the model fitted to the core before the keeper and the restore, and were not made again. The model bench at tt is the sign-off run's; at the other corners it was last run on the core before the varactor couplers (Behavioural model).
 - The block benches of ``make review`` are recorded in ``doc/design_review.rst`` and ``doc/failures.rst``. Each names its netlist there.
-- The crossings of ``make crossings`` are recorded in ``doc/crossings.rst``. They were run on the core as it was before the keeper and the restore, and not again. The restore's own bench was run at every crossing (Sleep and wake timing).
+- The crossings of ``make crossings`` are recorded in ``doc/crossings.rst``, run on the present core with its tuning sweep.
 
 Pins
 ----
@@ -131,7 +131,45 @@ Function
 Tuning
 ~~~~~~
 
-The varactor's gates are on the tank and its sources, drains and well on vtune, so the frequency rises with vtune over 0.2 to 1.6 V. The tuning span at bank codes 0 and 15 is in Table 1 and Table 2 (``tuning_span``). The range that the bank and vtune cover together at amp code 8 is below (``tune``, sign-off run, extracted core, capacitance only).
+The varactor is a pair of pfet_01v8 devices, 50 um by 0.5 um a side, with their sources, drains and well on vtune. Their gates sit behind MIM couplers of 1.08 pF a side, five times the varactor's largest capacitance, with the top plate on the tank. The gates are biased through 21 kohm of poly a side from varbias, a node of the tail block that does not follow vdd: one NMOS diode in strong inversion fed with 80 uA from the mirror. varbias is 1.28 V at tt, 1.24 V at ss_cold, 1.40 V at ss_hot, 1.34 V at ff_hot and 1.17 V at sf_cold (operating point of the whole circuit, schematic). It rises with temperature, as the varactor's inversion upturn comes nearer, so the upturn stays above 1.6 V of vtune and the frequency rises with vtune over the whole range. In sleep the branch is off and a switch holds varbias at vdd.
+
+Note that the curve is steep near the middle of the range and flat at its low end, since 0.2 to 0.8 V of vtune puts the varactor in accumulation. The ``tune_sweep`` bench reads the frequency at 15 points from 0.2 to 1.6 V at codes 0, 8 and 15 (sign-off run, extracted core, capacitance only, amp code 8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Span at codes 0, 8, 15 (MHz)
+     - Kvco, least and greatest over the three codes (MHz/V)
+     - Kvco at 0.9 V, code 8 (MHz/V)
+     - Largest fall with rising vtune (MHz)
+   * - tt
+     - 139.9, 111.4, 93.7
+     - 11.9, 255.1
+     - 70
+     - 0
+   * - ss_cold
+     - 135.5, 104.1, 85.9
+     - 8.1, 281.4
+     - 36
+     - 0
+   * - ss_hot
+     - 130.3, 101.3, 83.9
+     - 9.1, 236.8
+     - 67
+     - 0
+   * - ff_hot
+     - 141.5, 116.8, 100.5
+     - 13.7, 237.2
+     - 115
+     - 0
+   * - sf_cold
+     - 150.0, 122.0, 104.0
+     - 13.9, 295.9
+     - 45
+     - 0
+
+The tuning span at bank codes 0 and 15 from the ends alone is the ``tuning_span`` row of Table 1 and Table 2 (``tune``). The range that the bank and vtune cover together at amp code 8 is below (``tune``, sign-off run, extracted core, capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -140,29 +178,33 @@ The varactor's gates are on the tank and its sources, drains and well on vtune, 
      - Code 15, vtune 0.2 V (MHz)
      - Code 0, vtune 1.6 V (MHz)
    * - tt
-     - 2255.8
-     - 2657.8
+     - 2284.4
+     - 2714.9
    * - ss_cold
-     - 2163.7
-     - 2583.3
+     - 2188.3
+     - 2647.5
    * - ss_hot
-     - 2163.4
-     - 2569.1
+     - 2189.6
+     - 2637.7
    * - ff_hot
-     - 2344.6
-     - 2723.0
+     - 2377.7
+     - 2778.3
    * - sf_cold
-     - 2354.1
-     - 2747.5
+     - 2378.7
+     - 2796.0
+
+Supply pushing at 0.9 V of tuning, at the codes the trim keeps, over the corner's supply plus and minus 50 mV, is 5.2 MHz/V at tt, 58.3 at ss_cold, 2.0 at ss_hot, -8.1 at ff_hot and 31.0 at sf_cold (``pushing``, sign-off run, extracted core, capacitance only). At ss_cold and sf_cold the supply moves the amplitude, because the tail sits in triode there, and the amplitude moves the frequency. The previous core, whose varactor gates sat on the tank, was pushed by -206.8 MHz/V at tt.
+
+At wake the tank common mode falls from its park, 0.34 to 0.46 V above its operating point, and drags the varactor gates down through the couplers. The gates then return to varbias through the bias resistors, so the frequency settles after the envelope does. The figures are in Sleep and wake timing.
 
 .. figure:: tuning_curves.png
 
-   Frequency against vtune at each of the 16 band codes at tt, from the Verilog-A model fitted to the extracted core, capacitance only (``make model-records``). The other corners are tabled in ``doc/model_records.rst``.
+   Frequency against vtune at each of the 16 band codes at tt, from the Verilog-A model fitted to the extracted core, capacitance only (``make model-records``), as it was before the varactor couplers; the records were not made again. The other corners are tabled in ``doc/model_records.rst``.
 
 Bank
 ~~~~
 
-The bank is one unit cell repeated 1, 2, 4 and 8 times beside a fixed MIM pad of 376 fF a side. Each unit is a 28.5 fF MIM capacitor on each tank side with an NMOS switch between their plates, and an off unit leaves about 7 fF a side on the tank. A higher band code adds capacitance and lowers the frequency. At 0.9 V tuning the steps are 13.8 to 25.7 MHz over the five corners, and 2.45 GHz falls at code 6.3 at tt, 4.1 at ss_cold, 3.5 at ss_hot, 9.5 at ff_hot and 13.9 at sf_cold (``band_sweep``, extracted core, capacitance only, ``make review``). At 85 C, 1.9 V and MIM high, the slowest tank of all, it falls at code 1.4 in the fs corner and 1.6 in the ff corner (same bench). A spare code is left at each end.
+The bank is one unit cell repeated 1, 2, 4 and 8 times beside a fixed MIM pad of 295 fF a side. Each unit is a 28.5 fF MIM capacitor on each tank side with an NMOS switch between their plates, and an off unit leaves about 7 fF a side on the tank. A higher band code adds capacitance and lowers the frequency. At 0.9 V tuning and amp code 8 the steps are 15.3 to 27.3 MHz over the five corners, and 2.45 GHz falls at code 6.9 at tt, 3.1 at ss_cold, 3.3 at ss_hot, 12.2 at ff_hot and 11.6 at sf_cold (``band_sweep``, extracted core, capacitance only, ``make review``). The band codes that the trim keeps at the 40 crossings are in ``doc/crossings.rst``.
 
 Amplitude trim
 ~~~~~~~~~~~~~~
@@ -176,11 +218,13 @@ The tail contains eleven units of Iu that are always on and 15 binary units swit
 Enable, sleep and wake
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The tail fingers' gates sit on an internal node, ngate, which a keeper holds through sleep and a restore amplifier drives while en is high. The port nbias, which biases the buffer and detector sinks, follows ngate through 50 kohm of poly, so the sinks' own enable kick settles on its side of the resistor and does not reach the tail.
+The tail fingers' gates sit on an internal node, ngate, which a keeper holds through sleep and a restore amplifier drives while en is high. The port nbias, which biases the buffer and detector sinks, follows ngate through 2 kohm of poly, which keeps the sinks' pole apart from the restore loop's. The restore takes the sinks' enable kick.
 
 - **Keeper.** A beta multiplier in weak inversion runs from power-up, asleep and awake. With the restore's bias stack it draws about 1 uA (0.69 uA and 0.35 uA at ff_hot). Its 0.31 uA feeds a stack of sixteen tail fingers in series, which sits at the gate voltage of one finger at sixteen times that current, the diode's own density. While en is low that voltage, k, stands on the diode's gate, on ngate and on the restore's mirror through three small switches, and the keep-alive leg on ngate keeps the tank parked with the PMOS pair conducting.
 - **Reference.** iref is blocked while en is low, so the pin draws only leakage and rises to the reference's compliance. At wake the pin's charge lands on the diode's gate, which the diode sinks within a few ns. The diode has a cascode on its drain, so its VDS is near that of the tail fingers.
 - **Restore.** A five-transistor amplifier with a PMOS input pair, biased from the keeper, drives ngate from the diode's gate at unity gain. It draws 151 uA at tt while enabled and nothing in sleep, where its tail switch is a T with a grounded middle so that it leaks nothing into k. It sources and sinks up to its tail current, so it takes up the enable kick on ngate in either direction.
+
+- **Varactor bias.** Two mirror fingers on ngate feed a PMOS mirror that sources 80 uA into the varbias diode (Tuning). The branch switches with en. In sleep a PMOS switch holds varbias, and through the bias resistors the varactor gates, at vdd. The fall of the tank's common mode at wake brings the gates near varbias, and the bias resistors carry the rest. It adds 90 uA to the supply current while enabled and nothing in sleep.
 
 The restore's offset moves the tail current by about 2% per mV, and the enabled and the woken tail carry it alike. The amp trim absorbs it with the mirror's ratio error. The first enable after power-up waits for the keeper, because the restore's tail is biased from it (Sleep and wake timing).
 
@@ -207,23 +251,23 @@ The codes that the trim chose in the sign-off run (trim bench, extracted core, c
      - Band code
      - Amp code
    * - tt
-     - 6
+     - 7
      - 7
    * - ss_cold
-     - 4
-     - 7
+     - 3
+     - 8
    * - ss_hot
-     - 4
+     - 3
      - 9
    * - ff_hot
-     - 10
+     - 12
      - 8
    * - sf_cold
-     - 14
+     - 11
      - 6
    * - ten samples at tt
-     - 6 on every sample
-     - 6 to 8
+     - 7 on every sample
+     - 5 to 10
 
 The amp codes spread wider over the samples than the band codes, mostly through the restore's offset, which moves the tail current by about 2% per mV (Enable, sleep and wake).
 
@@ -262,35 +306,40 @@ The restore and the keeper have block benches of their own (``make review``), on
      - Value
      - Run
    * - kept ngate against enabled, tail alone
-     - -7.6 to +6.9 mV over the five corners and the 40 crossings
+     - -7.6 to +6.9 mV over the five corners, and over the 40 crossings on the tail before its varactor bias branch
      - ``restore_step``, schematic
    * - tail current within 5% after the en edge, kept state and band edges, 100 fF on iref
-     - 8.3 to 10.6 ns at the five corners, 8.1 to 11.8 ns over the 40 crossings (the plan's budget is 2 ns)
+     - 8.4 to 10.7 ns at the five corners (the plan's budget is 2 ns); 8.1 to 11.8 ns over the 40 crossings on the tail before its varactor bias branch
      - ``restore_step``, schematic
    * - the same with 1 pF on iref
-     - 17.3 to 25.7 ns at the five corners
+     - 17.4 to 25.8 ns at the five corners
      - ``restore_step``, schematic
    * - the same after a kick of 0.12 pC up and down on ngate
-     - 11.5 to 14.2 ns up, 4.1 to 7.3 ns down, at the five corners
+     - 11.5 to 14.3 ns up, 4.2 to 7.4 ns down, at the five corners
      - ``restore_step``, schematic
    * - restore loop: gain at low frequency, unity-gain frequency, phase margin
-     - 18 to 23 dB, 60 to 90 MHz, 103.5 to 106.3 degrees
+     - 18.2 to 23.0 dB, 58.6 to 87.9 MHz, 103.4 to 106.1 degrees
      - ``restore_step``, schematic, loop broken at the feedback input, five corners
    * - restore current while enabled
-     - 151 uA at tt, 111 to 189 uA over the five corners and the 40 crossings
+     - 151 uA at tt, 124 to 174 uA over the five corners, 111 to 189 uA over the 40 crossings on the tail before its varactor bias branch
      - ``restore_step``, schematic
    * - envelope overshoot of its final value after wake, mid codes
      - 3.4 dB tt, 1.5 dB ss_cold, 1.0 dB ss_hot, 4.9 dB ff_hot, 3.9 dB sf_cold
-     - ``startup_cm``, extracted, capacitance only
+     - ``startup_cm``, extracted, capacitance only, on the core before the varactor couplers
+   * - frequency after wake from the kept state against its value 140 to 160 ns after the edge, trimmed codes
+     - 40 ns after the en edge: -4.7 MHz tt, -2.6 ss_cold, +6.7 ss_hot, -9.4 ff_hot, -3.0 sf_cold. 100 ns after: -1.2, -0.8, +1.1, -1.5 and -0.5 MHz
+     - ``wake_settle``, extracted, capacitance only, ``make review``
    * - detector within 3% after wake, mid codes
      - 52 to 78 ns at the five corners
-     - ``startup_cm``, extracted, capacitance only
+     - ``startup_cm``, extracted, capacitance only, on the core before the varactor couplers
    * - keeper within 15 mV after vdd rises with en low
      - 6.5 to 12.9 us (the plan's goal is 100 us)
      - ``power_up``, schematic
    * - cold start, en 10 ns after the supply, to the 1 dB band
      - 5.5 to 11.9 us
      - ``power_up``, schematic
+
+The frequency settles after the envelope because the varactor gates, dragged down at wake by the tank's common mode, return to varbias through the bias resistors with a time constant near 27 ns (Tuning). A loop that locks after wake sees a frequency error that decays over about 100 ns.
 
 The restore's tail is biased from the keeper, so a cold start waits for the keeper, and the tank then starts as from a wake. A radio should therefore give the macro the keeper's settling time after power-up before the first enable. The cold start is printed and not judged.
 
@@ -333,7 +382,7 @@ Behavioural model
 
 ``model/vco_core.va`` is a Verilog-A drop-in for ``vco_core``, compiled by OpenVAF, for records too long for transistors. Each tank side carries a capacitance set by the band bits and a tanh in vtune, and a loss set by the band bits. The pair is a differential current that limits as a tanh, scaled with the tail current, and the tail current is linear in the amp code behind a first-order enable lag. nbias follows the restore through ``r_nbias`` while enabled, and the keeper through ``r_keeper``, offset by ``v_kept``, while asleep. These three and the keeper's current ``i_keeper`` are set from the block benches, not fitted (``v_kept`` is 0 by default, and ``restore_step`` gives -7.6 to +6.9 mV).
 
-Its parameters are fitted at each corner by the ``model`` bench, which drives the extracted core (capacitance only) with one 2.45 GHz sine across the tank at each band code, at five vtune values and at three amplitudes, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The model and the transistors then run in the whole circuit at all 16 band codes at 0.9 V. The figures below come from ``make model``, which runs that bench at the five corners on the present core.
+Its parameters are fitted at each corner by the ``model`` bench, which drives the extracted core (capacitance only) with one 2.45 GHz sine across the tank at each band code, at five vtune values and at three amplitudes, and reads the admittance at the fundamental. The tail current against amp code comes from the tail alone. The model and the transistors then run in the whole circuit at all 16 band codes at 0.9 V. The figures below come from ``make model``, which runs that bench at the five corners, on the core before the varactor couplers; it was not run again. On the present core the sign-off run gives a largest frequency error of 0.39% at tt (``model_agreement``).
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +419,7 @@ The specification holds the frequency error to 0.5% at tt only. The side-by-side
 Layout
 ------
 
-The core is drawn by ``layout/vco_core.py`` with gdstk into ``build/gds/vco_core.gds`` (``make layout``), and no GDS is committed. It measures 279.3 um along the tank axis by 44.4 um (the bounding box of the GDS from ``make layout``), and the core run reports an area of 12401 um\ :sup:`2`. The NMOS and PMOS pairs are common-centroid quads, the varactor pair is mirrored about the tank axis, and the bank is one mirrored column of unit cells a side with the fixed pads below it. The tail units are interdigitated with dummies at both ends. Below them a row of switches, the restore (its input pair in common centroid and its mirror interleaved, each with a dummy at both ends) and the keeper close the strip. The tank nets run on met4 to the edge where the coil connects, and every port is labelled on metal in the top cell.
+The core is drawn by ``layout/vco_core.py`` with gdstk into ``build/gds/vco_core.gds`` (``make layout``), and no GDS is committed. It measures 297.6 um along the tank axis by 44.4 um (the bounding box of the GDS from ``make layout``), and the core run reports an area of 13214 um\ :sup:`2`, over the plan's 12000 um\ :sup:`2`. The NMOS and PMOS pairs are common-centroid quads, the varactor pair is mirrored about the tank axis with its bias resistors across the axis below it, and the bank is one mirrored column of unit cells a side with the fixed pads below it. The varactor's coupling MIMs lie over the bank's switches, one a side, with their top plates joined to the tank through the unit cells' met4 stripes. The varactor bias sits between the tail's enable switch and its leg switches, and varbias rises to the varactor on met4 along the axis. The tail units are interdigitated with dummies at both ends. Below them a row of switches, the restore (its input pair in common centroid and its mirror interleaved, each with a dummy at both ends) and the keeper close the strip. The tank nets run on met4 to the edge where the coil connects, and every port is labelled on metal in the top cell.
 
 .. figure:: vco_core_layout.png
 
@@ -387,31 +436,37 @@ The core run checks the present drawing as follows:
    * - DRC (Magic)
      - No violation. Density rules are not run on the core, and antenna rules are not run.
    * - LVS (netgen)
-     - 342 devices and 16 ports match the core's schematic.
+     - 235 devices, 125 nets and 16 ports match the core's schematic, after netgen merges parallel fingers.
    * - Extraction
-     - C only, 1414 fF of wiring. Wire resistance is not extracted.
+     - C only, 1625 fF of wiring, 118 fF of it on tankp and 120 fF on tankn, and 69 fF on each varactor gate node. Wire resistance is not extracted.
    * - Core with the coil (``core_osc``)
-     - 2381.9 MHz at tt, 2326.5 MHz at ss_cold and 2433.5 MHz at ff_hot, at mid codes with 60 fF a side standing in for the buffer and detector inputs.
+     - 2390.9 MHz at tt, 2302.7 MHz at ss_cold and 2479.8 MHz at ff_hot, at mid codes with 60 fF a side standing in for the buffer and detector inputs.
    * - Planted faults
-     - The PMOS-diode slip in the schematic and a missing via in the drawing are both caught by LVS.
+     - The PMOS-diode slip in the schematic and the varactor gate stacks stopping at met2 in the drawing are both caught by LVS.
 
 What is not verified
 --------------------
 
-Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 ns budget and the parts of the plan not built yet (``signoff/pending``). The points below were not run, or were run only in part, or miss a budget of the plan while the row it protects holds.
+Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 ns budget and the parts of the plan not built yet, among them the redraw of the core (``signoff/pending``). The points below were not run, or were run only in part, or miss a budget of the plan while the row it protects holds.
 
-- The CI run took 22 min 42 s on 8 cores, within the aim of 30 minutes. The trims at the five corners and on the ten samples take most of it.
+- The CI run took 22 min 25 s on 8 cores, within the aim of 30 minutes. The trims at the five corners and on the ten samples take most of it.
 - Budgets of the plan that are still missed, each with the row that still holds (``doc/failures.rst``):
 
   - tail droop from 0.4 V to 0.15 V on the tail node, 8.1% at ss_cold against 5% (``tail_ratio``, schematic)
   - bank off state, 110 fF a side at ss_cold and 93 fF at ff_hot against 60 fF (``bank_steps``, schematic)
-  - varactor Q, 16.6 to 17.7 at vtune 0.2 V against 30 (``varactor_cv``, schematic)
+  - varactor Q with its coupler and bias resistor, 13.1 to 17.9 over vtune at tt, ss_cold and ss_hot against 30 (``varactor_cv``, schematic); at 0.9 V the varactor is in accumulation, where its Q is lowest
+  - supply current, 0.837 mA at tt against the plan's goal of 0.8 mA (the row is 1.2 mA), since the varactor bias draws 90 uA
+  - tank-to-vss capacitance, 118.2 fF of wiring on tankp against 120.0 fF on tankn, 1.5% apart (the redraw's budget is 2%)
   - tank common-mode slew at enable, 2.0 to 4.0 ns against 2 ns (``startup_cm``, extracted core, capacitance only)
   - detector settling after enable, 60 to 78 ns against 20 ns (``startup_cm``, extracted core, capacitance only)
   - buffer enable switch drop, 139 mV at ss_cold against 20 mV (``buffer_gain``, schematic)
   - pair stack at the balanced point at ss_cold, a margin of -10 mV against +50 mV (``pair_stack``, schematic). The tail sits in triode at balance there, which is accepted and budgeted.
 
 - After a wake the envelope overshoots its final value by up to 4.9 dB (ff_hot, mid codes), because the tail runs high until the restore settles, about 10 ns. The start-up rows count the overshoot, since the envelope must stay within 1 dB of its final value, and they are met. A peak of the tank above its trimmed amplitude for a few ns after wake was not judged against any limit.
+- The core is not redrawn as the plan's RF layout (``core_redraw`` in ``signoff/pending``). The extraction holds no wire resistance, and the series resistance of the gate poly, the tank bars, the single-cut vias and the rails is neither bounded by the drawing nor estimated by hand for the present core. On the previous core such resistances, added by hand to a scratch copy at tt, cost 27% of the amplitude and 25 MHz.
+- After a wake the frequency is up to 9.4 MHz from its final value 40 ns after the en edge and up to 1.5 MHz after 100 ns (``wake_settle``). No row judges it.
+- The model's agreement at tt is 0.39% against 0.5% in the sign-off run. At the other corners the model bench and the records on the model were not run on the present core.
+- ``startup_cm`` (overshoot and detector settling after wake) was not run on the present core.
 - The deep n-well NMOS pair, proposed for the stack at ss_cold, is not built.
 - The restore misses the plan's 2 ns budget (Sleep and wake timing, ``doc/failures.rst``), and stands on the pending list. Its bench, ``restore_step``, and the keeper's ``power_up`` run on the schematic only. The wake rows run the extracted core (capacitance only).
 - Over ten mismatch samples at tt the kept value lies within -2.5 and +4.8 mV of the enabled one (sigma 2.4 mV), and the restore's offset within -2.1 and +3.7 mV (sigma 2.1 mV) (``restore_step``, schematic). Mismatch was not combined with the other corners, where the kept value already sits up to 7.6 mV from the enabled one, so a sample beyond the keeper's 15 mV band is possible there. The wake rows judge the band's edges, not beyond them.

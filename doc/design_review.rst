@@ -205,7 +205,7 @@ The third review found that the held bias did not last a long sleep and that sta
      - degrades startup and frequency settling
      - A five-transistor amplifier drives ngate from the diode's gate at unity gain, 151 uA at tt. The buffer and detector sinks hang on ngate through 2 kohm.
      - ``restore_step`` at the five corners and the 40 crossings, 100 fF and 1 pF on iref, kicks of 0.12 pC both ways, loop gain
-     - The tail current is within 5% 8.3 to 10.6 ns after the en edge with 100 fF (8.1 to 11.8 ns over the crossings) and 17.3 to 25.7 ns with 1 pF, schematic. The plan's 2 ns is missed after three recorded attempts (``doc/failures.rst``, Restore within 2 ns) and stands on the pending list; the wake rows, which judge the start-up it serves, are met.
+     - The tail current is within 5% 8.4 to 10.7 ns after the en edge with 100 fF and 17.4 to 25.8 ns with 1 pF at the five corners (8.1 to 11.8 ns with 100 fF over the crossings, on the tail before its varactor bias branch), schematic. The plan's 2 ns is missed after three recorded attempts (``doc/failures.rst``, Restore within 2 ns) and stands on the pending list; the wake rows, which judge the start-up it serves, are met.
    * - X3
      - Start-up was judged at 0.9 V only; at ss_cold with the trimmed codes it took 38.0 ns at vtune 0.2 V against 28.9 ns at 0.9 V.
      - risks startup where the loop leaves vtune
@@ -230,3 +230,49 @@ The third review found that the held bias did not last a long sleep and that sta
      - nbias never falls far: the keeper holds it within 15 mV, and the first enable after power-up that comes before the keeper settles is a cold start, printed and not judged.
      - ``wake_band_low`` and ``wake_band_high`` at the five corners; ``power_up``
      - 15 mV below the enabled nbias start-up takes 17.3 to 31.9 ns, the slowest at ss_cold, and 15 mV above it 12.9 to 23.5 ns (extracted, capacitance only). A cold start, en 10 ns after the supply, takes 5.5 to 11.9 us (``power_up``, schematic). Met.
+
+Review of the tank
+------------------
+
+The third review also found that the core's extraction hides series resistance, that the supply pushes the frequency through the varactor, and that the tune bench cannot see a fold in the tuning curve. The varactor and the benches are built; the redraw of the core is not. Figures come from the sign-off run named in the datasheet (extracted core, capacitance only) unless a row names a block bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 22 15 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - X4
+     - The extraction holds capacitance only and the kit's MOS models have no gate resistance. Hand resistances added to a scratch copy of the extracted core at tt cost 27% of the amplitude and 25 MHz.
+     - hides a loss that the silicon has
+     - The core is to be redrawn with quads in line at the coil edge, gates contacted at both ends, doubled bars and 2 by 2 cuts.
+     - a scratch run with the hand resistances
+     - Open. The core is not redrawn and the scratch run is not made (``core_redraw`` in ``signoff/pending``).
+   * - X5
+     - No decoupling between vdd and vss, no guard rings, and vdd and vss as 0.8 um met2 lines along the whole core.
+     - risks supply ripple and substrate coupling
+     - At least 5 pF of MOS decoupling beside the pair, p+ and n+ rings, rails strapped full width.
+     - the core's DRC and LVS; the drop by hand
+     - Open, with X4 (``core_redraw``).
+   * - X7
+     - The varactor's gates rode the tank's common mode, which follows vdd, so the supply pushed the frequency by -153 to -219 MHz/V, and by -206.8 MHz/V at tt with the trimmed codes of the previous core (``pushing``, extracted, capacitance only).
+     - degrades phase noise in use
+     - The gates sit behind 1.08 pF MIM couplers, five times the varactor's largest capacitance, with the top plate on the tank. They are biased through 21 kohm of poly a side from varbias, a diode in strong inversion fed with 80 uA from the mirror, 1.17 to 1.40 V above vss over the corners. In sleep the branch is off and a switch holds varbias and the gates at vdd.
+     - the project's ``pushing`` row at the five corners, trimmed codes
+     - 5.2 MHz/V at tt, 58.3 at ss_cold, 2.0 at ss_hot, -8.1 at ff_hot and 31.0 at sf_cold, against 100 MHz/V. At ss_cold the supply moves the amplitude, since the tail sits in triode there. Met.
+   * - X8
+     - The varactor's C-V stepped up near the top of vtune at 19 of the 20 crossings at 1.7 V, and the tune bench read only the two ends.
+     - risks lock
+     - ``tune_sweep`` reads 15 points from 0.2 to 1.6 V at codes 0, 8 and 15. varbias rises with temperature, so the inversion upturn, which comes nearer at hot corners, stays above 1.6 V.
+     - the project's ``tuning_monotonic`` row at the five corners; ``make crossings``
+     - No fall at any corner. Kvco lies between 8.1 (ss_cold) and 295.9 MHz/V (sf_cold), and the span at code 15 between 83.9 (ss_hot) and 104.0 MHz (sf_cold). The crossings are in ``doc/crossings.rst``. Met.
+   * - Y4
+     - The fallback biased the MIM-coupled gates to vss, where the pfet inverts once vtune passes abs(Vtp) and the tuning reverses.
+     - misses a locked row
+     - The gates are biased from varbias, never below 1.17 V, through the bias resistors.
+     - ``tune_sweep`` and the tuning_span row
+     - As X8. Met.

@@ -177,7 +177,7 @@ The restore's budget is a tail current within 5% of its enabled value from 2 ns 
 2. Isolation of the sinks behind 50 kohm, which took their enable kick off the restore (error 56% at 2 ns, within 5% after 5.5 ns). It moved the kick to nbias and the buffer's current for 100 ns, as noted above, and was undone.
 3. A smaller input pair (8 and 4 fingers in place of 16) to cut the capacitance on g, and a smaller restore tail: 65% and 68% at 2 ns, no better.
 
-The charge that lands on g at wake (the iref pin's 100 fF falling from the compliance to the diode, and the switches' own channel charge) sets an error area of about Q / gm of the diode, roughly 290 mV ns at 100 fF, and a linear buffer passes that area to ngate. Only a diode far stronger than 20 uA allows, or a pin that does not rise in sleep, would shrink it, and the disabled current forbids the latter. The best figures are those of the present design: within 5% after 8.3 to 10.6 ns from the kept state and the band edges with 100 fF, and after 17.3 to 25.7 ns with 1 pF, at the five corners (``restore_step``, schematic). The item is open in ``signoff/pending``. The wake benches judge what it costs the start-up.
+The charge that lands on g at wake (the iref pin's 100 fF falling from the compliance to the diode, and the switches' own channel charge) sets an error area of about Q / gm of the diode, roughly 290 mV ns at 100 fF, and a linear buffer passes that area to ngate. Only a diode far stronger than 20 uA allows, or a pin that does not rise in sleep, would shrink it, and the disabled current forbids the latter. The best figures are those of the present design: within 5% after 8.4 to 10.7 ns from the kept state and the band edges with 100 fF, and after 17.4 to 25.8 ns with 1 pF, at the five corners (``restore_step``, schematic). The item is open in ``signoff/pending``. The wake benches judge what it costs the start-up.
 
 Ideal reference in tail_ratio
 -----------------------------

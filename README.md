@@ -1,6 +1,46 @@
 # mysid-tank
 
-mysid-tank is a 2.45 GHz LC VCO macro in SKY130 for the synthesizer of a duty-cycled low-power radio. It reaches full amplitude within 40 ns of enable, so the radio can sleep between packets. The drawn core, `vco_core`, holds the complementary cross-coupled pair, the varactor, the 4-bit MIM bank and the tail mirror with its 4-bit current trim. The level `vco` adds the off-core 6.5 nH coil, the output buffer and the peak detector. The trim bits are pins, and the Python package `mysid` sets them in production.
+mysid-tank is a 2.45 GHz LC VCO macro in SKY130 for the synthesizer of a duty-cycled low-power radio. It reaches full amplitude within 40 ns of enable, so the radio can sleep between packets. The drawn core, `vco_core`, holds the complementary cross-coupled pair, the MIM-coupled varactor, the 4-bit MIM bank and the tail mirror with its 4-bit current trim, keeper and restore. The level `vco` adds the off-core 6.5 nH coil, the output buffer and the peak detector. The trim bits are pins, and the Python package `mysid` sets them in production.
+
+```
+                 vdd
+                  |
+        +---------+---------+
+        |   vco_pair (P+N)  |
+ tankp -+-------------------+- tankn ----> vco_buffer ---> outp, outn (50 fF a side)
+   |  tank_coil 6.5 nH, Q 8, centre tap tankcm   \-----> vco_detector --> det, detref
+   +-- 1.08 pF -- vco_varactor (vtune) -- 1.08 pF --+
+   |              gates on varbias through 21 kohm   |
+   +-- vco_bank (band3..band0) ----------------------+
+        |   vco_pair (N)    |
+        +-------tail--------+
+                  |
+        vco_tail (amp3..amp0, en) <--- iref 20 uA
+                  |  nbias --> buffer and detector sinks, varbias --> varactor gates
+                 vss
+```
+
+## Results
+
+Every figure below comes from the sign-off run of one `.ci/run` on a clean clone of commit 5fc2ef1 (`signoff run signoff/vco.toml`, SIGNOFF PASS), on the extracted core (capacitance only) with the coil, buffer and detector from their schematics. The model row compares the Verilog-A model with that core.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| start-up, trimmed codes (ns) | at most 40 | 14.8 | 26.8 | 17.1 | 14.9 | 16.6 |
+| trimmed frequency error (MHz) | -15 to 15 | -3.2 | 2.6 | 13.0 | 5.0 | 5.2 |
+| untrimmed error, mid codes (MHz) | printed | -21.0 | -112.1 | -106.6 | 71.6 | 61.0 |
+| tuning span at codes 0 and 15 (MHz) | at least 50 | 140.6, 94.6 | 137.6, 87.5 | 131.6, 85.4 | 141.7, 100.8 | 150.3, 104.4 |
+| largest fall with rising vtune (MHz) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| supply pushing, trimmed codes (MHz/V) | at most 100 | 5.2 | 58.3 | 2.0 | -8.1 | 31.0 |
+| tank amplitude after trim (mV) | 200 to 400 | 297 | 300 | 326 | 321 | 275 |
+| buffer output into 50 fF (mV) | at least 100 | 189 | 194 | 187 | 194 | 186 |
+| slowest wake after a sleep (ns) | at most 40 | 17.6 | 34.4 | 18.5 | 17.7 | 20.1 |
+| supply current, mid codes (mA) | at most 1.2 | 0.837 | | | | |
+| disabled current (uA) | at most 2 | | | | 1.26 | |
+| phase noise at 1 MHz, Leeson estimate (dBc/Hz) | stretch, -105 | -109.8 | -111.5 | -109.3 | -109.1 | -111.0 |
+| model frequency error, 16 codes (%) | at most 0.5 | 0.39 | | | | |
+
+On ten fixed-seed mismatch samples at tt the trimmed error lies between -6.3 and 3.3 MHz and the amplitude between 280 and 328 mV. The slowest wake is the worst of the project's wake rows at that corner: the kept state, each edge of the keeper's band, vtune at 0.2 and 1.6 V, and at tt and ss_cold sleeps of 10 to 100 ns. The core alone passes DRC and LVS in its own configuration (`signoff run signoff/core.toml`, SIGNOFF PASS in the same CI run). `doc/datasheet.rst` gives every row at each corner, the design and what is not verified, and `signoff/pending` lists what is not met or not built yet, among them the RF redraw of the core.
 
 ## Pins
 
@@ -8,8 +48,8 @@ mysid-tank is a 2.45 GHz LC VCO macro in SKY130 for the synthesizer of a duty-cy
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | one supply |
 | en | in | 0 or vdd | enable, active high |
-| iref | in | 20 uA, at 641 mV tt, 705 mV ss_cold, 626 mV ss_hot, 589 mV ff_hot and 655 mV sf_cold while enabled | reference current from a PMOS source, sunk by the mirror diode while en is high and blocked while en is low, so the pin draws only leakage in sleep and rises to the source's compliance. With 100 fF on the net the tail current is within 5% of its enabled value at most 10.6 ns after the en edge, and with 1 pF at most 25.7 ns, at the five corners (`restore_step`, schematic). The mirror's ratio error at code 8 is -2.5% tt, -5.0% ss_cold, -2.4% ss_hot, 0.0% ff_hot and -3.0% sf_cold (`tail_ratio`, schematic), and the restore's offset spreads from -2.1 to +3.7 mV (sigma 2.1 mV) over ten mismatch samples at tt (about 2% of tail current per mV, `restore_step`, schematic). The amp trim absorbs both |
-| vtune | in | 0.2 to 1.6 V | fine tuning, frequency rises with vtune |
+| iref | in | 20 uA, at 641 mV tt, 705 mV ss_cold, 626 mV ss_hot, 589 mV ff_hot and 655 mV sf_cold while enabled | reference current from a PMOS source, sunk by the mirror diode while en is high and blocked while en is low, so the pin draws only leakage in sleep and rises to the source's compliance. With 100 fF on the net the tail current is within 5% of its enabled value at most 10.7 ns after the en edge, and with 1 pF at most 25.8 ns, at the five corners (`restore_step`, schematic). The mirror's ratio error at code 8 is -2.5% tt, -5.0% ss_cold, -2.4% ss_hot, 0.0% ff_hot and -3.0% sf_cold (`tail_ratio`, schematic), and the restore's offset spreads from -2.1 to +3.7 mV (sigma 2.1 mV) over ten mismatch samples at tt (about 2% of tail current per mV, `restore_step`, schematic). The amp trim absorbs both |
+| vtune | in | 0.2 to 1.6 V | fine tuning, frequency rises with vtune at every corner; Kvco 8 to 296 MHz/V over codes 0, 8 and 15, 36 to 115 MHz/V at 0.9 V and code 8 (`tune_sweep`, extracted core, capacitance only) |
 | band3..band0 | in | 0 or vdd | bank code, band3 is the MSB |
 | amp3..amp0 | in | 0 or vdd | tail current Iu (11 + code), Iu = 15 uA |
 | outp, outn | out | | buffer outputs |
