@@ -324,14 +324,14 @@ The restore and the keeper have block benches of their own (``make review``), on
      - 151 uA at tt, 124 to 174 uA over the five corners, 111 to 189 uA over the 40 crossings on the tail before its varactor bias branch
      - ``restore_step``, schematic
    * - envelope overshoot of its final value after wake, mid codes
-     - 3.4 dB tt, 1.5 dB ss_cold, 1.0 dB ss_hot, 4.9 dB ff_hot, 3.9 dB sf_cold
-     - ``startup_cm``, extracted, capacitance only, on the core before the varactor couplers
+     - 3.4 dB tt, 1.2 dB ss_cold, 0.9 dB ss_hot, 4.9 dB ff_hot, 3.7 dB sf_cold
+     - ``startup_cm``, extracted, capacitance only
    * - frequency after wake from the kept state against its value 140 to 160 ns after the edge, trimmed codes
      - 40 ns after the en edge: -4.7 MHz tt, -2.6 ss_cold, +6.7 ss_hot, -9.4 ff_hot, -3.0 sf_cold. 100 ns after: -1.2, -0.8, +1.1, -1.5 and -0.5 MHz
      - ``wake_settle``, extracted, capacitance only, ``make review``
    * - detector within 3% after wake, mid codes
      - 52 to 78 ns at the five corners
-     - ``startup_cm``, extracted, capacitance only, on the core before the varactor couplers
+     - ``startup_cm``, extracted, capacitance only
    * - keeper within 15 mV after vdd rises with en low
      - 6.5 to 12.9 us (the plan's goal is 100 us)
      - ``power_up``, schematic
@@ -359,7 +359,7 @@ det and detref are DC outputs, and the reading is det minus detref. The detector
      - 10.9 ns at tt, 7.6 to 14.8 ns at the 40 crossings
      - ``detector_transfer``, schematic, ``make block`` and ``make crossings``
    * - det minus detref within 3% of its value at 80 ns, after enable from sleep
-     - after 60 to 78 ns at the five corners
+     - after 52 to 78 ns at the five corners
      - ``startup_cm``, extracted core, capacitance only
    * - reading at 300 mV of amplitude
      - 72.8 mV at tt, 67.0 to 79.6 mV over the 40 crossings
@@ -412,7 +412,7 @@ Its parameters are fitted at each corner by the ``model`` bench, which drives th
      - 398 and 366
      - 13.7 and 13.3
 
-The transistor start-up in this table comes from the model bench's start-up run, which is the trim's step 6 at mid codes (band and amp code 8, 0.9 V) and lasts 110 ns. The ``startup_cm`` block bench starts the same core with the same codes and gives 14.5 ns at tt and 33.1 ns at ss_cold (80 ns runs), next to 14.4 and 33.0 ns here. The model's tail follows en through a first-order lag, while the transistors' tail runs high for about 10 ns after wake until the restore settles. The transistors therefore start faster than the model at the hot corners, 18.7 against 30.7 ns at ss_hot.
+The transistor start-up in this table comes from the model bench's start-up run, which is the trim's step 6 at mid codes (band and amp code 8, 0.9 V) and lasts 110 ns. On that core the ``startup_cm`` block bench, which starts the core with the same codes, gave 14.5 ns at tt and 33.1 ns at ss_cold (80 ns runs), next to 14.4 and 33.0 ns here; on the present core it gives 14.4 and 36.3 ns. The model's tail follows en through a first-order lag, while the transistors' tail runs high for about 10 ns after wake until the restore settles. The transistors therefore start faster than the model at the hot corners, 18.7 against 30.7 ns at ss_hot.
 
 The specification holds the frequency error to 0.5% at tt only. The side-by-side speed of the model and the extracted core (capacitance only) at tt is in ``doc/model_records.rst``. It comes from one process that runs 12 points on each in turn (``benches/model_records.py --speed tt``), a step that ``make model-records`` runs alone after the records at the five corners. The model bench's own timing note is not a speed comparison (Design failures, Model bench over its time limit).
 
@@ -457,8 +457,8 @@ Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 n
   - varactor Q with its coupler and bias resistor, 13.1 to 17.9 over vtune at tt, ss_cold and ss_hot against 30 (``varactor_cv``, schematic); at 0.9 V the varactor is in accumulation, where its Q is lowest
   - supply current, 0.837 mA at tt against the plan's goal of 0.8 mA (the row is 1.2 mA), since the varactor bias draws 90 uA
   - tank-to-vss capacitance, 118.2 fF of wiring on tankp against 120.0 fF on tankn, 1.5% apart (the redraw's budget is 2%)
-  - tank common-mode slew at enable, 2.0 to 4.0 ns against 2 ns (``startup_cm``, extracted core, capacitance only)
-  - detector settling after enable, 60 to 78 ns against 20 ns (``startup_cm``, extracted core, capacitance only)
+  - tank common-mode slew at enable, 0.8 to 3.4 ns against 2 ns (``startup_cm``, extracted core, capacitance only)
+  - detector settling after enable, 52 to 78 ns against 20 ns (``startup_cm``, extracted core, capacitance only)
   - buffer enable switch drop, 139 mV at ss_cold against 20 mV (``buffer_gain``, schematic)
   - pair stack at the balanced point at ss_cold, a margin of -10 mV against +50 mV (``pair_stack``, schematic). The tail sits in triode at balance there, which is accepted and budgeted.
 
@@ -466,7 +466,7 @@ Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 n
 - The core is not redrawn as the plan's RF layout (``core_redraw`` in ``signoff/pending``). The extraction holds no wire resistance, and the series resistance of the gate poly, the tank bars, the single-cut vias and the rails is neither bounded by the drawing nor estimated by hand for the present core. On the previous core such resistances, added by hand to a scratch copy at tt, cost 27% of the amplitude and 25 MHz.
 - After a wake the frequency is up to 9.4 MHz from its final value 40 ns after the en edge and up to 1.5 MHz after 100 ns (``wake_settle``). No row judges it.
 - The model's agreement at tt is 0.39% against 0.5% in the sign-off run. At the other corners the model bench and the records on the model were not run on the present core.
-- ``startup_cm`` (overshoot and detector settling after wake) was not run on the present core.
+- At mid codes (band and amp code 8) the start-up at ss_cold is 36.3 ns (``startup_cm``, extracted, capacitance only), against 26.8 ns at the codes the trim keeps there. The varactor sits in accumulation at 0.9 V, where its Q is lowest, so mid codes at ss_cold leave less margin than on the previous core (33.0 ns).
 - The deep n-well NMOS pair, proposed for the stack at ss_cold, is not built.
 - The restore misses the plan's 2 ns budget (Sleep and wake timing, ``doc/failures.rst``), and stands on the pending list. Its bench, ``restore_step``, and the keeper's ``power_up`` run on the schematic only. The wake rows run the extracted core (capacitance only).
 - Over ten mismatch samples at tt the kept value lies within -2.5 and +4.8 mV of the enabled one (sigma 2.4 mV), and the restore's offset within -2.1 and +3.7 mV (sigma 2.1 mV) (``restore_step``, schematic). Mismatch was not combined with the other corners, where the kept value already sits up to 7.6 mV from the enabled one, so a sample beyond the keeper's 15 mV band is possible there. The wake rows judge the band's edges, not beyond them.

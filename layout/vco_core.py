@@ -1205,7 +1205,8 @@ def build():
     sheet.rect("boundary", -EDGE, bottom_edge, EDGE, top_edge)
     blocks = [("PMOS pair", top_edge, varactor_y + 6), ("varactor", varactor_y + 6, unit_y[-1] + UNIT_PITCH),
               ("bank", unit_y[-1] + UNIT_PITCH, pad_y + PAD_L + 1.2), ("pads", pad_y + PAD_L + 1.2, nmos["top"] + 1),
-              ("NMOS pair", nmos["top"] + 1, enable_y + ENABLE["w"] + 1), ("tail", enable_y + ENABLE["w"] + 1, last_mirror - 1),
+              ("NMOS pair", nmos["top"] + 1, enable_y + ENABLE["w"] + 1), ("enable", enable_y + ENABLE["w"] + 1, enable_y - 0.75),
+              ("varactor bias", enable_y - 0.75, bias_bottom), ("tail", bias_bottom, last_mirror - 1),
               ("switches", last_mirror - 1, bank["bottom"]), ("restore", bank["bottom"], restore_bottom),
               ("keeper", restore_bottom, bottom_edge)]
     return library, cell, blocks
