@@ -118,12 +118,12 @@ o.append('* In sleep the gates wait at vdd, which the fall brings near the bias 
 for i in range(int(p['nvf'])):
     o.append(finger(f'XVF{i + 1}', 'vfd', note='5 uA' if i == 0 else None))
 o.append(dev('XVE', 'vpg', 'en', 'vfd', p['wsw'], 0.15, 1, 'drain switch, as the legs have'))
-o.append(pdev('XVP', 'vpg', 'vpg', 'vdd', p['wvp'], 0.5, 2, 'moderate inversion, so the outputs keep 0.15 V at ss_cold'))
+o.append(pdev('XVP', 'vpg', 'vpg', 'vdd', p['wvp'], 0.5, 2, '10 uA from XVF1-2, mirrored eightfold'))
 for i in range(int(p['nvo'])):
     o.append(pdev(f'XVO{i + 1}', 'varbias', 'vpg', 'vdd', p['wvp'], 0.5, 2, '80 uA in all' if i == 0 else None))
 o.append(dev('XVD', 'varbias', 'varbias', 'vds', p['wvd'], p['lvd'], 1, 'strongly inverted, so varbias rises with temperature'))
 o.append(dev('XVB', 'vds', 'en', 'vss', p['wsw'], 0.15, 2, 'open in sleep'))
-o.append(pdev('XVU', 'varbias', 'en', 'vdd', 1, 0.15, 1, 'sleep level'))
+o.append(pdev('XVU', 'varbias', 'en', 'vdd', 1, 0.15, 1, 'holds varbias at vdd in sleep'))
 
 # SLEEP SWITCHES
 o.append('')

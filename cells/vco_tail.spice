@@ -78,7 +78,7 @@ XKC vss vb vss vss sky130_fd_pr__nfet_01v8 L=5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 
 XVF1 vfd ngate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 5 uA
 XVF2 vfd ngate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XVE vpg en vfd vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drain switch, as the legs have
-XVP vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ moderate inversion, so the outputs keep 0.15 V at ss_cold
+XVP vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 10 uA from XVF1-2, mirrored eightfold
 XVO1 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 80 uA in all
 XVO2 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XVO3 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -89,7 +89,7 @@ XVO7 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 
 XVO8 varbias vpg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XVD varbias varbias vds vss sky130_fd_pr__nfet_01v8 L=1.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strongly inverted, so varbias rises with temperature
 XVB vds en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ open in sleep
-XVU varbias en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sleep level
+XVU varbias en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds varbias at vdd in sleep
 
 * SLEEP SWITCHES
 * In sleep the kept voltage k stands on the diode's gate, the finger gates and the restore's

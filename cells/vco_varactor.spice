@@ -12,9 +12,9 @@ XRN gaten varbias vss sky130_fd_pr__res_high_po_0p35 L=20
 
 * VARACTOR
 * Sources, drains and well on vtune, gates on varbias. Inversion starts near
-* Vgb = -0.35 V at ff_hot, and varbias is highest there, so the curve stays
-* monotonic up to 1.6 V of vtune. 50 um a side makes up the swing that the
-* coupling MIM takes.
+* Vgb = -0.35 V at the hot corners, where varbias is highest, so the curve
+* stays monotonic up to 1.6 V of vtune. 50 um a side makes up the swing that
+* the coupling MIM takes.
 XVP vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 L=0.5 W=50 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 XVN vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 L=0.5 W=50 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 .ends
