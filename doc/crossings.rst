@@ -5,12 +5,12 @@ Written by ``benches/crossings_table.py`` from the logs of ``make crossings``, w
 ``signoff sim benches/blocks.toml`` with each block's shortest bench and the trim at every
 crossing of ``benches/crossings.toml``. A corner is named x_PROCESS_TEMPERATURE_SUPPLY_PASSIVES,
 where cold is -40 C, hot is 85 C and the passives are the kit's MIM and poly corners.
-The trim runs the whole circuit on the extracted core (vco_core drawn and extracted with its
+The trim and the tuning sweep run the whole circuit on the extracted core (vco_core drawn and extracted with its
 wiring capacitance, buffer and detector from their schematics); the block benches load their
 block alone from its schematic.
 A figure that a run did not print is written as missing, and a trim that stopped names its step.
 
-Folders read, a later one taking a crossing's place where it ran it: ``build/crossings``, ``build/crossings_tt``, ``build/crossings_bias``. A later folder holds crossings run again alone by ``signoff sim benches/blocks.toml BENCH --corner CROSSINGS -j 6 --out FOLDER``. ``build/crossings_tt`` holds the six tt trims whose first run timed out while another job shared the cores. ``build/crossings_bias`` holds detector_transfer and tail_ratio after their bench mirror was given the 6 um fingers of the product.
+Folders read, a later one taking a crossing's place where it ran it: ``build/crossings``.
 
 Trim outside its limits
 -----------------------
@@ -31,165 +31,165 @@ Figures
      - i_tail_ua
      - gm_pair_ms
    * - x_tt_cold_1v7_low
-     - 57.3435
-     - 249.053
-     - 2.55304
+     - 58.9915
+     - 474.161
+     - 2.51631
    * - x_tt_cold_1v7_high
-     - 56.171
-     - 252.003
-     - 2.57936
+     - 59.9295
+     - 448.645
+     - 2.49555
    * - x_tt_cold_1v9_low
-     - 225.863
-     - 271.387
-     - 2.77433
+     - 226.811
+     - 525.898
+     - 2.75177
    * - x_tt_cold_1v9_high
-     - 224.592
-     - 274.839
-     - 2.80474
+     - 227.894
+     - 494.707
+     - 2.72612
    * - x_tt_hot_1v7_low
-     - 311.752
-     - 285.447
-     - 2.04819
+     - 313.234
+     - 523.661
+     - 2.02978
    * - x_tt_hot_1v7_high
-     - 309.821
-     - 289.213
-     - 2.07234
+     - 314.563
+     - 503.74
+     - 2.01337
    * - x_tt_hot_1v9_low
-     - 487.326
-     - 294.737
-     - 2.12178
+     - 487.259
+     - 563.341
+     - 2.12263
    * - x_tt_hot_1v9_high
-     - 485.371
-     - 298.638
-     - 2.14678
+     - 488.692
+     - 539.275
+     - 2.10443
    * - x_ss_cold_1v7_low
-     - -9.80146
-     - 193.549
-     - 2.0247
+     - -9.16275
+     - 420.586
+     - 2.01441
    * - x_ss_cold_1v7_high
-     - -10.4131
-     - 194.595
-     - 2.03453
+     - -8.70824
+     - 398.666
+     - 2.00707
    * - x_ss_cold_1v9_low
-     - 136.47
-     - 262.319
-     - 2.66728
+     - 137.125
+     - 518.889
+     - 2.65223
    * - x_ss_cold_1v9_high
-     - 135.323
-     - 265.306
-     - 2.69373
+     - 138.037
+     - 489.74
+     - 2.63138
    * - x_ss_hot_1v7_low
-     - 218.89
-     - 278.37
-     - 2.01776
+     - 220.025
+     - 514.639
+     - 2.00365
    * - x_ss_hot_1v7_high
-     - 217.189
-     - 281.617
-     - 2.03905
+     - 221.082
+     - 496.812
+     - 1.99057
    * - x_ss_hot_1v9_low
-     - 390.285
-     - 288.441
-     - 2.09591
+     - 390.022
+     - 555.474
+     - 2.09926
    * - x_ss_hot_1v9_high
-     - 388.551
-     - 291.832
-     - 2.1181
+     - 391.191
+     - 533.577
+     - 2.08437
    * - x_ff_cold_1v7_low
-     - 169.401
-     - 266.796
-     - 2.81621
+     - 171.542
+     - 488.617
+     - 2.76132
    * - x_ff_cold_1v7_high
-     - 168.077
-     - 270.551
-     - 2.85051
+     - 172.701
+     - 460.78
+     - 2.73187
    * - x_ff_cold_1v9_low
-     - 343.143
-     - 281.201
-     - 2.97202
+     - 344.462
+     - 531.687
+     - 2.93724
    * - x_ff_cold_1v9_high
-     - 341.777
-     - 285.19
-     - 3.0083
+     - 345.714
+     - 498.584
+     - 2.90445
    * - x_ff_hot_1v7_low
-     - 422.246
-     - 293.212
-     - 2.10798
+     - 424.263
+     - 531.704
+     - 2.08251
    * - x_ff_hot_1v7_high
-     - 420.061
-     - 297.613
-     - 2.13579
+     - 425.988
+     - 509.396
+     - 2.06089
    * - x_ff_hot_1v9_low
-     - 602.522
-     - 302.185
-     - 2.18205
+     - 602.751
+     - 571.05
+     - 2.17907
    * - x_ff_hot_1v9_high
-     - 600.318
-     - 306.722
-     - 2.21078
+     - 604.56
+     - 544.541
+     - 2.1557
    * - x_sf_cold_1v7_low
-     - 31.2155
-     - 241.141
-     - 2.47104
+     - 32.3624
+     - 479.085
+     - 2.44635
    * - x_sf_cold_1v7_high
-     - 30.0912
-     - 243.849
-     - 2.49537
+     - 33.0907
+     - 453.851
+     - 2.43074
    * - x_sf_cold_1v9_low
-     - 196.873
-     - 270.755
-     - 2.75842
+     - 197.388
+     - 540.531
+     - 2.74615
    * - x_sf_cold_1v9_high
-     - 195.562
-     - 274.313
-     - 2.78978
+     - 198.321
+     - 508.487
+     - 2.72401
    * - x_sf_hot_1v7_low
-     - 285.379
-     - 285.75
-     - 2.04996
+     - 285.851
+     - 540.161
+     - 2.04403
    * - x_sf_hot_1v7_high
-     - 283.328
-     - 289.774
-     - 2.07586
+     - 286.966
+     - 519.602
+     - 2.03007
    * - x_sf_hot_1v9_low
-     - 460.556
-     - 295.374
-     - 2.12638
+     - 459.712
+     - 580.658
+     - 2.13725
    * - x_sf_hot_1v9_high
-     - 458.477
-     - 299.55
-     - 2.15324
+     - 460.936
+     - 555.788
+     - 2.12149
    * - x_fs_cold_1v7_low
-     - 92.7811
-     - 231.716
-     - 2.40501
+     - 86.4258
+     - 462.977
+     - 2.54484
    * - x_fs_cold_1v7_high
-     - 92.0456
-     - 233.474
-     - 2.42094
+     - 87.5645
+     - 438.167
+     - 2.51943
    * - x_fs_cold_1v9_low
-     - 254.197
-     - 271.818
-     - 2.78472
+     - 255.757
+     - 510.199
+     - 2.74778
    * - x_fs_cold_1v9_high
-     - 252.959
-     - 275.175
-     - 2.8142
+     - 257.039
+     - 479.918
+     - 2.71768
    * - x_fs_hot_1v7_low
-     - 337.339
-     - 285.093
-     - 2.04443
+     - 340.599
+     - 505.19
+     - 2.00454
    * - x_fs_hot_1v7_high
-     - 335.505
-     - 288.647
-     - 2.0671
+     - 342.404
+     - 485.404
+     - 1.98267
    * - x_fs_hot_1v9_low
-     - 513.265
-     - 294.118
-     - 2.11554
+     - 514.35
+     - 545.229
+     - 2.10193
    * - x_fs_hot_1v9_high
-     - 511.408
-     - 297.794
-     - 2.13898
+     - 516.222
+     - 521.466
+     - 2.07858
 
 .. list-table:: varactor_cv
    :header-rows: 1
@@ -199,164 +199,164 @@ Figures
      - q_min
      - rising_steps
    * - x_tt_cold_1v7_low
-     - 110.742
-     - 17.5393
-     - 1
+     - 115.775
+     - 13.0858
+     - 0
    * - x_tt_cold_1v7_high
-     - 110.686
-     - 17.5415
-     - 1
+     - 122.152
+     - 13.2048
+     - 0
    * - x_tt_cold_1v9_low
-     - 120.259
-     - 16.8909
+     - 115.324
+     - 13.0701
      - 0
    * - x_tt_cold_1v9_high
-     - 120.25
-     - 16.8926
+     - 121.726
+     - 13.1853
      - 0
    * - x_tt_hot_1v7_low
-     - 107.913
-     - 17.3108
-     - 1
+     - 113.083
+     - 13.2837
+     - 0
    * - x_tt_hot_1v7_high
-     - 107.837
-     - 17.3141
-     - 1
+     - 119.242
+     - 13.3863
+     - 0
    * - x_tt_hot_1v9_low
-     - 117.112
-     - 16.7288
+     - 113.129
+     - 13.2593
      - 0
    * - x_tt_hot_1v9_high
-     - 117.098
-     - 16.7311
+     - 119.345
+     - 13.3565
      - 0
    * - x_ss_cold_1v7_low
-     - 106.654
-     - 17.6704
-     - 1
+     - 114.862
+     - 12.9615
+     - 0
    * - x_ss_cold_1v7_high
-     - 106.621
-     - 17.6714
-     - 1
+     - 121.246
+     - 13.09
+     - 0
    * - x_ss_cold_1v9_low
-     - 119.311
-     - 17.009
+     - 114.278
+     - 12.9474
      - 0
    * - x_ss_cold_1v9_high
-     - 119.296
-     - 17.0107
+     - 120.684
+     - 13.0726
      - 0
    * - x_ss_hot_1v7_low
-     - 102.908
-     - 17.4896
-     - 1
+     - 113.078
+     - 13.153
+     - 0
    * - x_ss_hot_1v7_high
-     - 102.818
-     - 17.4928
-     - 1
+     - 119.308
+     - 13.2631
+     - 0
    * - x_ss_hot_1v9_low
-     - 115.878
-     - 16.8486
+     - 112.821
+     - 13.1311
      - 0
    * - x_ss_hot_1v9_high
-     - 115.853
-     - 16.8509
+     - 119.097
+     - 13.2363
      - 0
    * - x_ff_cold_1v7_low
-     - 115.621
-     - 17.3285
+     - 116.429
+     - 13.216
      - 0
    * - x_ff_cold_1v7_high
-     - 115.582
-     - 17.3307
-     - 1
+     - 122.782
+     - 13.3254
+     - 0
    * - x_ff_cold_1v9_low
-     - 120.763
-     - 16.7455
+     - 116.109
+     - 13.1981
      - 0
    * - x_ff_cold_1v9_high
-     - 120.762
-     - 16.747
+     - 122.493
+     - 13.3035
      - 0
    * - x_ff_hot_1v7_low
-     - 112.335
-     - 17.1179
-     - 1
+     - 112.599
+     - 13.4213
+     - 0
    * - x_ff_hot_1v7_high
-     - 112.277
-     - 17.1211
-     - 1
+     - 118.639
+     - 13.517
+     - 0
    * - x_ff_hot_1v9_low
-     - 117.671
-     - 16.6006
+     - 112.977
+     - 13.3935
      - 0
    * - x_ff_hot_1v9_high
-     - 117.669
-     - 16.6028
+     - 119.093
+     - 13.4832
      - 0
    * - x_sf_cold_1v7_low
-     - 108.996
-     - 17.6104
-     - 1
+     - 115.688
+     - 13.0753
+     - 0
    * - x_sf_cold_1v7_high
-     - 108.937
-     - 17.6125
-     - 1
+     - 122.072
+     - 13.1909
+     - 0
    * - x_sf_cold_1v9_low
-     - 120.103
-     - 16.9441
+     - 115.195
+     - 13.0599
      - 0
    * - x_sf_cold_1v9_high
-     - 120.092
-     - 16.9459
+     - 121.602
+     - 13.1719
      - 0
    * - x_sf_hot_1v7_low
-     - 106.587
-     - 17.3709
-     - 1
+     - 113.314
+     - 13.27
+     - 0
    * - x_sf_hot_1v7_high
-     - 106.495
-     - 17.3745
-     - 1
+     - 119.514
+     - 13.3684
+     - 0
    * - x_sf_hot_1v9_low
-     - 116.964
-     - 16.7705
+     - 113.263
+     - 13.2471
      - 0
    * - x_sf_hot_1v9_high
-     - 116.944
-     - 16.773
+     - 119.508
+     - 13.3405
      - 0
    * - x_fs_cold_1v7_low
-     - 112.644
-     - 17.4538
-     - 1
+     - 115.855
+     - 13.0971
+     - 0
    * - x_fs_cold_1v7_high
-     - 112.613
-     - 17.4552
-     - 1
+     - 122.222
+     - 13.2197
+     - 0
    * - x_fs_cold_1v9_low
-     - 120.322
-     - 16.8409
+     - 115.444
+     - 13.0807
      - 0
    * - x_fs_cold_1v9_high
-     - 120.317
-     - 16.8424
+     - 121.84
+     - 13.1995
      - 0
    * - x_fs_hot_1v7_low
-     - 109.083
-     - 17.2541
-     - 1
+     - 112.773
+     - 13.3001
+     - 0
    * - x_fs_hot_1v7_high
-     - 109.015
-     - 17.2571
-     - 1
+     - 118.867
+     - 13.4085
+     - 0
    * - x_fs_hot_1v9_low
-     - 117.182
-     - 16.6896
+     - 112.954
+     - 13.2729
      - 0
    * - x_fs_hot_1v9_high
-     - 117.172
-     - 16.6916
+     - 119.125
+     - 13.375
      - 0
 
 .. list-table:: bank_steps
@@ -534,125 +534,125 @@ Figures
      - i_code8_ua
      - droop_pct
    * - x_tt_cold_1v7_low
-     - 279.581
-     - 8.33608
+     - 273.268
+     - 8.33422
    * - x_tt_cold_1v7_high
-     - 283.211
-     - 8.33732
+     - 270.454
+     - 8.33352
    * - x_tt_cold_1v9_low
-     - 280.07
-     - 8.33988
+     - 275.798
+     - 8.33873
    * - x_tt_cold_1v9_high
-     - 283.714
-     - 8.341
+     - 272.758
+     - 8.33801
    * - x_tt_hot_1v7_low
-     - 285.177
-     - 8.35774
+     - 280.867
+     - 8.33741
    * - x_tt_hot_1v7_high
-     - 289.027
-     - 8.3761
+     - 278.272
+     - 8.32529
    * - x_tt_hot_1v9_low
-     - 285.645
-     - 8.32547
+     - 284.087
+     - 8.31852
    * - x_tt_hot_1v9_high
-     - 289.508
-     - 8.34282
+     - 281.297
+     - 8.30616
    * - x_ss_cold_1v7_low
-     - 277.524
-     - 8.10589
+     - 273.002
+     - 8.10359
    * - x_ss_cold_1v7_high
-     - 280.691
-     - 8.10763
+     - 270.741
+     - 8.10252
    * - x_ss_cold_1v9_low
-     - 278.933
-     - 8.10633
+     - 275.505
+     - 8.10479
    * - x_ss_cold_1v9_high
-     - 282.216
-     - 8.10792
+     - 272.942
+     - 8.1037
    * - x_ss_hot_1v7_low
-     - 283.81
-     - 8.21406
+     - 280.186
+     - 8.19517
    * - x_ss_hot_1v7_high
-     - 287.212
-     - 8.23197
+     - 278.11
+     - 8.18443
    * - x_ss_hot_1v9_low
-     - 284.312
-     - 8.17128
+     - 283.15
+     - 8.16562
    * - x_ss_hot_1v9_high
-     - 287.727
-     - 8.188
+     - 280.876
+     - 8.15461
    * - x_ff_cold_1v7_low
-     - 280.927
-     - 8.58261
+     - 273.169
+     - 8.58227
    * - x_ff_cold_1v7_high
-     - 284.984
-     - 8.58301
+     - 269.732
+     - 8.5823
    * - x_ff_cold_1v9_low
-     - 281.363
-     - 8.58135
+     - 275.886
+     - 8.58128
    * - x_ff_cold_1v9_high
-     - 285.434
-     - 8.58156
+     - 272.254
+     - 8.58138
    * - x_ff_hot_1v7_low
-     - 286.683
-     - 8.56066
+     - 281.293
+     - 8.53659
    * - x_ff_hot_1v7_high
-     - 291.078
-     - 8.58055
+     - 277.908
+     - 8.52165
    * - x_ff_hot_1v9_low
-     - 287.131
-     - 8.53723
+     - 284.985
+     - 8.52807
    * - x_ff_hot_1v9_high
-     - 291.542
-     - 8.55624
+     - 281.43
+     - 8.51299
    * - x_sf_cold_1v7_low
-     - 281.575
-     - 8.32935
+     - 276.427
+     - 8.32783
    * - x_sf_cold_1v7_high
-     - 285.361
-     - 8.33063
+     - 274.052
+     - 8.32722
    * - x_sf_cold_1v9_low
-     - 282.003
-     - 8.33101
+     - 278.877
+     - 8.33017
    * - x_sf_cold_1v9_high
-     - 285.801
-     - 8.33215
+     - 276.222
+     - 8.32953
    * - x_sf_hot_1v7_low
-     - 287.09
-     - 8.34574
+     - 284.689
+     - 8.33459
    * - x_sf_hot_1v7_high
-     - 291.231
-     - 8.36514
+     - 282.472
+     - 8.32436
    * - x_sf_hot_1v9_low
-     - 287.531
-     - 8.31494
+     - 287.447
+     - 8.31457
    * - x_sf_hot_1v9_high
-     - 291.687
-     - 8.33334
+     - 285.026
+     - 8.30394
    * - x_fs_cold_1v7_low
-     - 252.938
-     - 8.33589
+     - 269.503
+     - 8.33864
    * - x_fs_cold_1v7_high
-     - 254.957
-     - 8.33607
+     - 266.235
+     - 8.33787
    * - x_fs_cold_1v9_low
-     - 278.195
-     - 8.34782
+     - 272.309
+     - 8.3462
    * - x_fs_cold_1v9_high
-     - 281.704
-     - 8.34893
+     - 268.773
+     - 8.34539
    * - x_fs_hot_1v7_low
-     - 283.341
-     - 8.37079
+     - 275.729
+     - 8.33427
    * - x_fs_hot_1v7_high
-     - 286.953
-     - 8.38839
+     - 272.281
+     - 8.318
    * - x_fs_hot_1v9_low
-     - 283.853
-     - 8.33714
+     - 280.16
+     - 8.32044
    * - x_fs_hot_1v9_high
-     - 287.479
-     - 8.3537
+     - 276.581
+     - 8.30442
 
 .. list-table:: buffer_gain
    :header-rows: 1
@@ -662,165 +662,165 @@ Figures
      - buf_mv
      - sink_min_mv
    * - x_tt_cold_1v7_low
-     - 0.66178
-     - 198.67
-     - 792.572
+     - 0.658467
+     - 197.676
+     - 793.659
    * - x_tt_cold_1v7_high
-     - 0.676274
-     - 203.048
-     - 791.458
+     - 0.668765
+     - 200.795
+     - 794.018
    * - x_tt_cold_1v9_low
-     - 0.677912
-     - 203.515
-     - 975.364
+     - 0.676149
+     - 202.986
+     - 975.914
    * - x_tt_cold_1v9_high
-     - 0.692551
-     - 207.937
-     - 974.265
+     - 0.686613
+     - 206.156
+     - 976.302
    * - x_tt_hot_1v7_low
-     - 0.608576
-     - 182.704
-     - 841.763
+     - 0.606611
+     - 182.114
+     - 842.537
    * - x_tt_hot_1v7_high
-     - 0.623184
-     - 187.113
-     - 840.419
+     - 0.617111
+     - 185.29
+     - 842.971
    * - x_tt_hot_1v9_low
-     - 0.623163
-     - 187.085
-     - 1024.36
+     - 0.623088
+     - 187.062
+     - 1024.29
    * - x_tt_hot_1v9_high
-     - 0.637883
-     - 191.529
-     - 1023.02
+     - 0.633671
+     - 190.264
+     - 1024.76
    * - x_ss_cold_1v7_low
-     - 0.650348
-     - 195.233
-     - 753.871
+     - 0.648217
+     - 194.594
+     - 754.646
    * - x_ss_cold_1v7_high
-     - 0.664044
-     - 199.371
-     - 752.776
+     - 0.658626
+     - 197.745
+     - 754.857
    * - x_ss_cold_1v9_low
-     - 0.669246
-     - 200.908
-     - 934.443
+     - 0.667965
+     - 200.524
+     - 934.876
    * - x_ss_cold_1v9_high
-     - 0.683157
-     - 205.111
-     - 933.335
+     - 0.678482
+     - 203.709
+     - 935.139
    * - x_ss_hot_1v7_low
-     - 0.588309
-     - 176.616
-     - 805.937
+     - 0.586797
+     - 176.162
+     - 806.591
    * - x_ss_hot_1v7_high
-     - 0.602154
-     - 180.795
-     - 804.643
+     - 0.597386
+     - 179.364
+     - 806.873
    * - x_ss_hot_1v9_low
-     - 0.605345
-     - 181.732
-     - 986.548
+     - 0.605411
+     - 181.752
+     - 986.408
    * - x_ss_hot_1v9_high
-     - 0.619323
-     - 185.953
-     - 985.254
+     - 0.616069
+     - 184.976
+     - 986.724
    * - x_ff_cold_1v7_low
-     - 0.655917
-     - 196.916
-     - 832.645
+     - 0.651256
+     - 195.516
+     - 833.994
    * - x_ff_cold_1v7_high
-     - 0.671254
-     - 201.547
-     - 831.466
+     - 0.661118
+     - 198.504
+     - 834.525
    * - x_ff_cold_1v9_low
-     - 0.670491
-     - 201.292
-     - 1017.44
+     - 0.667742
+     - 200.467
+     - 1018.19
    * - x_ff_cold_1v9_high
-     - 0.685945
-     - 205.959
-     - 1016.25
+     - 0.677798
+     - 203.514
+     - 1018.75
    * - x_ff_hot_1v7_low
-     - 0.612303
-     - 183.825
-     - 873.873
+     - 0.609514
+     - 182.988
+     - 874.855
    * - x_ff_hot_1v7_high
-     - 0.627887
-     - 188.528
-     - 872.441
+     - 0.61958
+     - 186.033
+     - 875.55
    * - x_ff_hot_1v9_low
-     - 0.623949
-     - 187.323
-     - 1059.03
+     - 0.623605
+     - 187.22
+     - 1059.04
    * - x_ff_hot_1v9_high
-     - 0.639633
-     - 192.056
-     - 1057.59
+     - 0.6338
+     - 190.305
+     - 1059.75
    * - x_sf_cold_1v7_low
-     - 0.681626
-     - 204.629
-     - 829.515
+     - 0.679132
+     - 203.882
+     - 830.273
    * - x_sf_cold_1v7_high
-     - 0.696522
-     - 209.129
-     - 828.428
+     - 0.690126
+     - 207.211
+     - 830.511
    * - x_sf_cold_1v9_low
-     - 0.695998
-     - 208.945
-     - 1012.7
+     - 0.694993
+     - 208.644
+     - 1012.96
    * - x_sf_cold_1v9_high
-     - 0.710989
-     - 213.474
-     - 1011.63
+     - 0.706075
+     - 212.001
+     - 1013.24
    * - x_sf_hot_1v7_low
-     - 0.63029
-     - 189.225
-     - 879.028
+     - 0.629544
+     - 189.001
+     - 879.237
    * - x_sf_hot_1v7_high
-     - 0.64539
-     - 193.783
-     - 877.639
+     - 0.64061
+     - 192.348
+     - 879.533
    * - x_sf_hot_1v9_low
-     - 0.643358
-     - 193.149
-     - 1061.97
+     - 0.644235
+     - 193.412
+     - 1061.5
    * - x_sf_hot_1v9_high
-     - 0.658548
-     - 197.735
-     - 1060.6
+     - 0.655353
+     - 196.776
+     - 1061.83
    * - x_fs_cold_1v7_low
-     - 0.624559
-     - 187.495
-     - 760.947
+     - 0.636591
+     - 191.106
+     - 756.539
    * - x_fs_cold_1v7_high
-     - 0.63754
-     - 191.418
-     - 760.194
+     - 0.646208
+     - 194.019
+     - 757.03
    * - x_fs_cold_1v9_low
-     - 0.659047
-     - 197.849
-     - 937.321
+     - 0.656225
+     - 197.003
+     - 938.309
    * - x_fs_cold_1v9_high
-     - 0.673288
-     - 202.151
-     - 936.178
+     - 0.66601
+     - 199.967
+     - 938.834
    * - x_fs_hot_1v7_low
-     - 0.586842
-     - 176.176
-     - 803.931
+     - 0.582849
+     - 174.977
+     - 805.717
    * - x_fs_hot_1v7_high
-     - 0.600983
-     - 180.444
-     - 802.622
+     - 0.592494
+     - 177.896
+     - 806.441
    * - x_fs_hot_1v9_low
-     - 0.602902
-     - 181
-     - 986.173
+     - 0.601477
+     - 180.572
+     - 986.746
    * - x_fs_hot_1v9_high
-     - 0.617188
-     - 185.312
-     - 984.864
+     - 0.611294
+     - 183.543
+     - 987.467
 
 .. list-table:: detector_transfer
    :header-rows: 1
@@ -949,6 +949,256 @@ Figures
      - 67.031
      - 14.5574
 
+.. list-table:: tune_sweep
+   :header-rows: 1
+
+   * - corner
+     - span_code0_mhz
+     - span_code15_mhz
+     - kvco_min_mhz_per_v
+     - kvco_max_mhz_per_v
+     - fall_mhz
+   * - x_tt_cold_1v7_low
+     - 148.953
+     - 103.953
+     - 14.1221
+     - 281.842
+     - 0
+   * - x_tt_cold_1v7_high
+     - 136.855
+     - 86.5898
+     - 11.0631
+     - 268.12
+     - 0
+   * - x_tt_cold_1v9_low
+     - 148.192
+     - 103.616
+     - 13.5125
+     - 283.417
+     - 0
+   * - x_tt_cold_1v9_high
+     - 136.267
+     - 86.2472
+     - 11.1007
+     - 266.62
+     - 0
+   * - x_tt_hot_1v7_low
+     - 141.711
+     - 100.388
+     - 13.0413
+     - 247.408
+     - 0
+   * - x_tt_hot_1v7_high
+     - 131.519
+     - 84.5778
+     - 10.1589
+     - 230.759
+     - 0
+   * - x_tt_hot_1v9_low
+     - 141.398
+     - 100.2
+     - 12.8799
+     - 248.197
+     - 0
+   * - x_tt_hot_1v9_high
+     - 131.235
+     - 84.4595
+     - 10.0973
+     - 233.438
+     - 0
+   * - x_ss_cold_1v7_low
+     - 147.254
+     - 103.154
+     - 14.1639
+     - 294.43
+     - 0
+   * - x_ss_cold_1v7_high
+     - 135.487
+     - 85.8722
+     - 8.13588
+     - 281.422
+     - 0
+   * - x_ss_cold_1v9_low
+     - 146.151
+     - 102.392
+     - 13.2946
+     - 293.565
+     - 0
+   * - x_ss_cold_1v9_high
+     - 134.006
+     - 85.1116
+     - 10.5113
+     - 276.459
+     - 0
+   * - x_ss_hot_1v7_low
+     - 140.836
+     - 99.8182
+     - 12.0906
+     - 249.275
+     - 0
+   * - x_ss_hot_1v7_high
+     - 130.27
+     - 83.9255
+     - 9.10877
+     - 236.788
+     - 0
+   * - x_ss_hot_1v9_low
+     - 140.139
+     - 99.3785
+     - 11.9303
+     - 243.293
+     - 0
+   * - x_ss_hot_1v9_high
+     - 129.669
+     - 83.6149
+     - 9.04705
+     - 226.451
+     - 0
+   * - x_ff_cold_1v7_low
+     - 149.865
+     - 104.499
+     - 14.3073
+     - 286.979
+     - 0
+   * - x_ff_cold_1v7_high
+     - 138.077
+     - 87.422
+     - 11.9489
+     - 270.575
+     - 0
+   * - x_ff_cold_1v9_low
+     - 149.447
+     - 104.373
+     - 13.7795
+     - 276.019
+     - 0
+   * - x_ff_cold_1v9_high
+     - 137.603
+     - 87.1646
+     - 11.6573
+     - 263.966
+     - 0
+   * - x_ff_hot_1v7_low
+     - 141.552
+     - 100.423
+     - 13.9186
+     - 246.79
+     - 0
+   * - x_ff_hot_1v7_high
+     - 131.99
+     - 84.8594
+     - 11.3071
+     - 231.978
+     - 0
+   * - x_ff_hot_1v9_low
+     - 141.496
+     - 100.474
+     - 13.6607
+     - 237.193
+     - 0
+   * - x_ff_hot_1v9_high
+     - 132.015
+     - 84.9493
+     - 11.1649
+     - 223.388
+     - 0
+   * - x_sf_cold_1v7_low
+     - 149.961
+     - 104.007
+     - 13.8545
+     - 295.887
+     - 0
+   * - x_sf_cold_1v7_high
+     - 137.918
+     - 86.6806
+     - 10.6689
+     - 282.869
+     - 0
+   * - x_sf_cold_1v9_low
+     - 148.806
+     - 103.461
+     - 13.1522
+     - 298.206
+     - 0
+   * - x_sf_cold_1v9_high
+     - 136.923
+     - 86.1787
+     - 10.7907
+     - 282.66
+     - 0
+   * - x_sf_hot_1v7_low
+     - 143.115
+     - 100.605
+     - 12.7766
+     - 254.41
+     - 0
+   * - x_sf_hot_1v7_high
+     - 132.87
+     - 84.7837
+     - 9.84847
+     - 242.237
+     - 0
+   * - x_sf_hot_1v9_low
+     - 142.656
+     - 100.311
+     - 12.6139
+     - 250.131
+     - 0
+   * - x_sf_hot_1v9_high
+     - 132.351
+     - 84.5778
+     - 9.86641
+     - 239.268
+     - 0
+   * - x_fs_cold_1v7_low
+     - 148.153
+     - 104.025
+     - 14.676
+     - 282.124
+     - 0
+   * - x_fs_cold_1v7_high
+     - 135.992
+     - 86.5991
+     - 11.4586
+     - 264.105
+     - 0
+   * - x_fs_cold_1v9_low
+     - 147.662
+     - 103.839
+     - 14.0671
+     - 268.816
+     - 0
+   * - x_fs_cold_1v9_high
+     - 135.573
+     - 86.3744
+     - 11.4144
+     - 255.446
+     - 0
+   * - x_fs_hot_1v7_low
+     - 140.233
+     - 100.184
+     - 13.4999
+     - 238.123
+     - 0
+   * - x_fs_hot_1v7_high
+     - 130.27
+     - 84.3748
+     - 10.4732
+     - 222.673
+     - 0
+   * - x_fs_hot_1v9_low
+     - 140.002
+     - 100.114
+     - 13.1524
+     - 240.45
+     - 0
+   * - x_fs_hot_1v9_high
+     - 130.192
+     - 84.3877
+     - 10.3324
+     - 222.46
+     - 0
+
 .. list-table:: trim
    :header-rows: 1
 
@@ -961,323 +1211,323 @@ Figures
      - buf_mv
      - startup_ns
    * - x_tt_cold_1v7_low
-     - 83.67
-     - 4.05234
-     - 13
+     - 58.3724
+     - 4.09558
+     - 11
      - 6
-     - 295.118
-     - 192.354
-     - 17.1968
+     - 277.165
+     - 181.499
+     - 15.5368
    * - x_tt_cold_1v7_high
-     - -89.0435
-     - -3.93073
-     - 4
-     - 6
-     - 289.433
-     - 193.806
-     - 18.2683
+     - -104.645
+     - 8.79516
+     - 3
+     - 7
+     - 294.009
+     - 193.772
+     - 16.3942
    * - x_tt_cold_1v9_low
-     - 41.8358
-     - 4.10867
-     - 10
+     - 62.1061
+     - 4.80607
+     - 11
      - 5
-     - 287.662
-     - 192.377
-     - 15.773
+     - 278.858
+     - 187.325
+     - 12.6389
    * - x_tt_cold_1v9_high
-     - -125.29
-     - -1.66808
-     - 2
-     - 5
-     - 281.082
-     - 193.096
-     - 16.8943
+     - -101.396
+     - 9.13535
+     - 3
+     - 6
+     - 293.161
+     - 198.575
+     - 13.2905
    * - x_tt_hot_1v7_low
-     - 66.1951
-     - 5.14955
+     - 62.2668
+     - 0.811815
      - 12
-     - 8
-     - 314.63
-     - 185.339
-     - 22.4287
+     - 9
+     - 325.533
+     - 190.346
+     - 15.1879
    * - x_tt_hot_1v7_high
-     - -102.397
-     - 5.19201
-     - 3
-     - 8
-     - 320.284
-     - 192.833
-     - 23.1288
+     - -98.7158
+     - -1.53683
+     - 4
+     - 9
+     - 318.089
+     - 190.115
+     - 16.8585
    * - x_tt_hot_1v9_low
-     - 28.3669
-     - -3.66222
-     - 10
-     - 7
-     - 298.804
-     - 182.061
-     - 23.104
+     - 61.6624
+     - -2.88329
+     - 12
+     - 8
+     - 321.075
+     - 193.8
+     - 14.3027
    * - x_tt_hot_1v9_high
-     - -135.552
-     - -9.4154
-     - 2
-     - 7
-     - 298.89
-     - 186.825
-     - 24.4435
+     - -99.4933
+     - -8.00715
+     - 4
+     - 8
+     - 309.535
+     - 191.419
+     - 15.7122
    * - x_ss_cold_1v7_low
-     - 89.5761
-     - -6.62718
-     - 14
-     - 6
-     - 272.178
-     - 177.151
-     - 27.7605
+     - 51.4683
+     - -0.692973
+     - 11
+     - 7
+     - 280.93
+     - 181.068
+     - 25.9179
    * - x_ss_cold_1v7_high
-     - -86.8897
-     - -2.22578
-     - 4
-     - 6
-     - 271.812
-     - 180.791
-     - 28.8515
+     - -112.118
+     - 2.6279
+     - 3
+     - 8
+     - 299.69
+     - 194.152
+     - 26.8035
    * - x_ss_cold_1v9_low
-     - 47.6124
-     - -3.86539
+     - 56.9454
+     - 2.61297
      - 11
-     - 5
-     - 277.864
-     - 184.72
-     - 17.081
+     - 6
+     - 294.93
+     - 194.233
+     - 12.6185
    * - x_ss_cold_1v9_high
-     - -120.504
-     - 3.18244
-     - 2
-     - 5
-     - 276.266
-     - 187.765
-     - 18.0047
+     - -106.677
+     - 2.71937
+     - 3
+     - 6
+     - 284.902
+     - 191.854
+     - 14.5782
    * - x_ss_hot_1v7_low
-     - 74.3806
-     - -1.29293
-     - 13
-     - 8
-     - 307.573
-     - 176.131
-     - 22.9916
+     - 54.2822
+     - 8.90503
+     - 11
+     - 9
+     - 325.386
+     - 183.829
+     - 15.4723
    * - x_ss_hot_1v7_high
-     - -96.6101
-     - -11.7306
-     - 4
-     - 8
-     - 308.732
-     - 181.392
-     - 24.4154
+     - -106.591
+     - 12.9553
+     - 3
+     - 9
+     - 325.621
+     - 187.123
+     - 17.1016
    * - x_ss_hot_1v9_low
-     - 35.6372
-     - 4.00591
-     - 10
-     - 7
-     - 301.017
-     - 177.741
-     - 22.4966
-   * - x_ss_hot_1v9_high
-     - -129.274
-     - -3.82278
-     - 2
-     - 7
-     - 301.893
-     - 182.809
-     - 23.895
-   * - x_ff_cold_1v7_low
-     - 77.8471
-     - -2.1556
-     - 13
-     - 5
-     - 281.612
-     - 182.753
-     - 15.6238
-   * - x_ff_cold_1v7_high
-     - -91.963
-     - -7.48885
-     - 4
-     - 5
-     - 275.683
-     - 184.057
-     - 16.5265
-   * - x_ff_cold_1v9_low
-     - 39.6505
-     - -0.03174
-     - 10
-     - 4
-     - 270.847
-     - 180.421
-     - 15.4267
-   * - x_ff_cold_1v9_high
-     - -126.129
-     - -1.8135
-     - 2
-     - 5
-     - 290.255
-     - 196.418
-     - 14.3887
-   * - x_ff_hot_1v7_low
-     - 57.7055
-     - -3.58261
-     - 12
+     - 55.0619
+     - 6.64558
+     - 11
      - 8
-     - 306.043
-     - 182.299
-     - 22.7708
-   * - x_ff_hot_1v7_high
-     - -108.945
-     - -1.01262
+     - 322.062
+     - 188.44
+     - 13.9156
+   * - x_ss_hot_1v9_high
+     - -106.04
+     - 8.38352
      - 3
      - 8
-     - 311.793
-     - 190.042
-     - 23.2152
-   * - x_ff_hot_1v9_low
-     - 23.2332
-     - -7.45856
-     - 10
-     - 8
-     - 320.952
-     - 193.791
-     - 20.4346
-   * - x_ff_hot_1v9_high
-     - -139.569
-     - -10.9634
-     - 2
-     - 8
-     - 321.223
-     - 199.03
-     - 21.389
-   * - x_sf_cold_1v7_low
-     - 92.6424
-     - -4.75381
-     - 14
+     - 317.975
+     - 189.807
+     - 15.3558
+   * - x_ff_cold_1v7_low
+     - 70.728
+     - 0.762498
+     - 12
      - 6
-     - 287.778
-     - 193.838
-     - 18.8274
-   * - x_sf_cold_1v7_high
-     - -81.3089
-     - 6.03711
+     - 292.444
+     - 187.687
+     - 13.0248
+   * - x_ff_cold_1v7_high
+     - -92.3175
+     - -3.72737
      - 4
      - 6
-     - 289.878
-     - 199.307
-     - 19.3041
+     - 278.51
+     - 183.219
+     - 14.7139
+   * - x_ff_cold_1v9_low
+     - 72.8119
+     - -0.168187
+     - 12
+     - 5
+     - 290.222
+     - 191.441
+     - 12.3362
+   * - x_ff_cold_1v9_high
+     - -90.6019
+     - -5.49604
+     - 4
+     - 5
+     - 272.991
+     - 184.705
+     - 13.6174
+   * - x_ff_hot_1v7_low
+     - 73.7314
+     - 9.92655
+     - 12
+     - 9
+     - 325.809
+     - 191.226
+     - 15.3718
+   * - x_ff_hot_1v7_high
+     - -87.125
+     - 9.8055
+     - 4
+     - 9
+     - 316.154
+     - 189.597
+     - 16.6891
+   * - x_ff_hot_1v9_low
+     - 71.5857
+     - 4.952
+     - 12
+     - 8
+     - 321.049
+     - 193.877
+     - 14.8991
+   * - x_ff_hot_1v9_high
+     - -89.4
+     - 1.6021
+     - 4
+     - 8
+     - 307.099
+     - 189.99
+     - 16.0643
+   * - x_sf_cold_1v7_low
+     - 61.0003
+     - 5.17166
+     - 11
+     - 6
+     - 275.393
+     - 185.687
+     - 16.5608
+   * - x_sf_cold_1v7_high
+     - -102.132
+     - -10.9297
+     - 4
+     - 7
+     - 285.889
+     - 195.594
+     - 17.9088
    * - x_sf_cold_1v9_low
-     - 48.9121
-     - -4.95312
+     - 65.1438
+     - 6.56954
      - 11
      - 5
-     - 284.028
-     - 195.263
-     - 16.4876
+     - 279.742
+     - 192.66
+     - 12.8313
    * - x_sf_cold_1v9_high
-     - -118.743
-     - 8.00068
-     - 2
-     - 5
-     - 283.741
-     - 199.25
-     - 17.0893
-   * - x_sf_hot_1v7_low
-     - 74.1041
-     - -3.62448
-     - 13
-     - 8
-     - 311.695
-     - 190.674
-     - 23.2223
-   * - x_sf_hot_1v7_high
-     - -95.3168
-     - -8.23234
+     - -98.3763
+     - -9.80582
      - 4
-     - 8
-     - 314.242
-     - 196.998
-     - 24.2233
+     - 6
+     - 288.197
+     - 201.465
+     - 13.7768
+   * - x_sf_hot_1v7_low
+     - 63.2083
+     - -0.0799902
+     - 12
+     - 9
+     - 330.25
+     - 199.969
+     - 15.0355
+   * - x_sf_hot_1v7_high
+     - -98.0404
+     - -0.120635
+     - 4
+     - 9
+     - 324.689
+     - 200.671
+     - 16.545
    * - x_sf_hot_1v9_low
-     - 34.5913
-     - 1.68087
-     - 10
-     - 7
-     - 303.204
-     - 190.028
-     - 23.171
-   * - x_sf_hot_1v9_high
-     - -129.813
-     - -0.642622
-     - 2
-     - 7
-     - 305.314
-     - 196.026
-     - 24.1637
-   * - x_fs_cold_1v7_low
-     - 71.7556
-     - -3.35161
-     - 13
-     - 9
-     - 277.788
-     - 167.016
-     - 17.5831
-   * - x_fs_cold_1v7_high
-     - -100.108
-     - 8.18664
-     - 3
-     - 9
-     - 277.173
-     - 170.068
-     - 18.3695
-   * - x_fs_cold_1v9_low
-     - 36.1111
-     - -0.79447
-     - 10
-     - 5
-     - 286.4
-     - 186.763
-     - 15.4936
-   * - x_fs_cold_1v9_high
-     - -130.636
-     - -9.65592
-     - 2
-     - 5
-     - 278.487
-     - 186.828
-     - 16.7089
-   * - x_fs_hot_1v7_low
-     - 59.5495
-     - -0.00068991
+     - 63.0492
+     - -3.14727
      - 12
      - 8
-     - 309.715
-     - 176.66
-     - 22.2344
-   * - x_fs_hot_1v7_high
-     - -108.407
-     - -3.31984
-     - 3
+     - 325.145
+     - 202.542
+     - 14.1587
+   * - x_sf_hot_1v9_high
+     - -98.3189
+     - -5.6048
+     - 4
      - 8
-     - 313.468
-     - 183.054
-     - 23.2062
-   * - x_fs_hot_1v9_low
-     - 23.3595
-     - 6.77457
-     - 9
+     - 315.506
+     - 201.042
+     - 15.4408
+   * - x_fs_cold_1v7_low
+     - 57.2489
+     - 6.62551
+     - 11
      - 7
-     - 300.926
-     - 177.052
-     - 22.0653
-   * - x_fs_hot_1v9_high
-     - -140.183
-     - 7.69198
-     - 1
+     - 301.499
+     - 188.369
+     - 14.007
+   * - x_fs_cold_1v7_high
+     - -105.807
+     - 6.14712
+     - 3
+     - 7
+     - 291.437
+     - 186.26
+     - 16.1443
+   * - x_fs_cold_1v9_low
+     - 60.5413
+     - 4.44402
+     - 11
+     - 5
+     - 277.35
+     - 181.378
+     - 12.5691
+   * - x_fs_cold_1v9_high
+     - -103.079
+     - 5.52582
+     - 3
+     - 6
+     - 289.416
+     - 190.977
+     - 13.3727
+   * - x_fs_hot_1v7_low
+     - 62.8978
+     - 2.75159
+     - 12
+     - 9
+     - 318.687
+     - 179.884
+     - 15.5445
+   * - x_fs_hot_1v7_high
+     - -97.7991
+     - -0.378054
+     - 4
+     - 10
+     - 335.682
+     - 190.62
+     - 16.1715
+   * - x_fs_hot_1v9_low
+     - 61.6372
+     - -1.60422
+     - 12
      - 8
-     - 334.548
-     - 198.009
-     - 20.2659
+     - 316.312
+     - 184.951
+     - 14.6819
+   * - x_fs_hot_1v9_high
+     - -99.2953
+     - -7.65019
+     - 4
+     - 9
+     - 330.157
+     - 194.854
+     - 15.0856
 

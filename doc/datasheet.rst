@@ -204,7 +204,7 @@ At wake the tank common mode falls from its park, 0.34 to 0.46 V above its opera
 Bank
 ~~~~
 
-The bank is one unit cell repeated 1, 2, 4 and 8 times beside a fixed MIM pad of 295 fF a side. Each unit is a 28.5 fF MIM capacitor on each tank side with an NMOS switch between their plates, and an off unit leaves about 7 fF a side on the tank. A higher band code adds capacitance and lowers the frequency. At 0.9 V tuning and amp code 8 the steps are 15.3 to 27.3 MHz over the five corners, and 2.45 GHz falls at code 6.9 at tt, 3.1 at ss_cold, 3.3 at ss_hot, 12.2 at ff_hot and 11.6 at sf_cold (``band_sweep``, extracted core, capacitance only, ``make review``). The band codes that the trim keeps at the 40 crossings are in ``doc/crossings.rst``.
+The bank is one unit cell repeated 1, 2, 4 and 8 times beside a fixed MIM pad of 295 fF a side. Each unit is a 28.5 fF MIM capacitor on each tank side with an NMOS switch between their plates, and an off unit leaves about 7 fF a side on the tank. A higher band code adds capacitance and lowers the frequency. At 0.9 V tuning and amp code 8 the steps are 15.3 to 27.3 MHz over the five corners, and 2.45 GHz falls at code 6.9 at tt, 3.1 at ss_cold, 3.3 at ss_hot, 12.2 at ff_hot and 11.6 at sf_cold (``band_sweep``, extracted core, capacitance only, ``make review``). At the 40 crossings of process, supply, temperature and MIM corner the trim keeps band codes 3 to 12, the MIM corner setting most of the spread, with trimmed errors of -10.9 to 13.0 MHz (``doc/crossings.rst``, extracted core, capacitance only).
 
 Amplitude trim
 ~~~~~~~~~~~~~~
@@ -368,7 +368,7 @@ det and detref are DC outputs, and the reading is det minus detref. The detector
      - 6.2 mV, about 17 mV of amplitude
      - first circuit, schematic
 
-The reading must be taken with the macro enabled for at least 80 ns, the length of the ``startup_cm`` run, and its drift after 80 ns was not measured. The trim reads it in runs that start from the enabled operating point, with the detector already on, and takes the mean over the last 3 ns of a 30 ns run. The reading at a given amplitude is about 11 mV lower at 85 C than at -40 C (``detector_transfer`` at the crossings), so the amplitude that the trim sets moves with temperature. In Table 2 the trimmed amplitude is higher at the hot corners (309 and 321 mV) than at the cold ones (272 and 288 mV).
+The reading must be taken with the macro enabled for at least 80 ns, the length of the ``startup_cm`` run, and its drift after 80 ns was not measured. The trim reads it in runs that start from the enabled operating point, with the detector already on, and takes the mean over the last 3 ns of a 30 ns run. The reading at a given amplitude is about 11 mV lower at 85 C than at -40 C (``detector_transfer`` at the crossings), so the amplitude that the trim sets moves with temperature. In Table 2 the trimmed amplitude is higher at the hot corners (326 and 321 mV) than at the cold ones (300 and 275 mV).
 
 Phase noise
 -----------
@@ -454,7 +454,7 @@ Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 n
 
   - tail droop from 0.4 V to 0.15 V on the tail node, 8.1% at ss_cold against 5% (``tail_ratio``, schematic)
   - bank off state, 110 fF a side at ss_cold and 93 fF at ff_hot against 60 fF (``bank_steps``, schematic)
-  - varactor Q with its coupler and bias resistor, 13.1 to 17.9 over vtune at tt, ss_cold and ss_hot against 30 (``varactor_cv``, schematic); at 0.9 V the varactor is in accumulation, where its Q is lowest
+  - varactor Q with its coupler and bias resistor, at least 12.9 over vtune at the 40 crossings against 30 (``varactor_cv``, schematic); at 0.9 V the varactor is in accumulation, where its Q is lowest
   - supply current, 0.837 mA at tt against the plan's goal of 0.8 mA (the row is 1.2 mA), since the varactor bias draws 90 uA
   - tank-to-vss capacitance, 118.2 fF of wiring on tankp against 120.0 fF on tankn, 1.5% apart (the redraw's budget is 2%)
   - tank common-mode slew at enable, 0.8 to 3.4 ns against 2 ns (``startup_cm``, extracted core, capacitance only)

@@ -159,19 +159,19 @@ Rows W1 to W5 and W7 describe the hold circuit of that revision (a 12 pF capacit
      - risks tank_amplitude
      - Eleven always-on units of 15 uA beside the binary ones, so the tail is Iu (11 + code); the amp line is trusted only between readings two codes apart.
      - the trim's amp_code at the corners, samples and crossings (extracted, capacitance only)
-     - Code 8 gives 317 mV at tt (osc, band 8, CI run of commit a8f9672, extracted, capacitance only). Trimmed amp codes 6 to 9 at the five corners and 6 to 8 on the ten samples in that run, and 4 to 9 at the 40 crossings (``doc/crossings.rst``).
+     - Code 8 gives 314 mV at tt (osc, band 8, CI run of commit 5fc2ef1, extracted, capacitance only). Trimmed amp codes 6 to 9 at the five corners and 5 to 10 on the ten samples in that run, and 5 to 10 at the 40 crossings (``doc/crossings.rst``).
    * - W9
      - The extracted wiring adds tank capacitance and pushes the needed code toward the end of the bank.
      - risks freq_trimmed
-     - The pad is sized on the extracted core (13.55 um, 376 fF a side) for the spread of the crossings, whose slowest tank is at 85 C, 1.9 V and MIM high; the extracted tank wiring capacitance is 106 to 108 fF a side against the 40 fF estimate.
+     - The pad is sized on the extracted core (12.0 um, 295 fF a side) for the spread of the crossings, which the MIM corner sets; the extracted tank wiring capacitance is 118 to 120 fF a side against the 40 fF estimate.
      - ``band_sweep`` at the five corners and the trim's band_code (extracted, capacitance only)
-     - 2.45 GHz at 0.9 V falls at code 6.3 tt, 4.1 ss_cold, 3.5 ss_hot, 9.5 ff_hot and 13.9 sf_cold, and at 1.4 and 1.6 at 85 C, 1.9 V and MIM high in the fs and ff corners (``band_sweep``, extracted, capacitance only). With the first pad (399 fF) the fs crossing there trimmed to code 0 (``doc/failures.rst``). With the present pad the 40 crossings trim to codes 1 to 14.
+     - 2.45 GHz at 0.9 V falls at code 6.9 tt, 3.1 ss_cold, 3.3 ss_hot, 12.2 ff_hot and 11.6 sf_cold (``band_sweep``, extracted, capacitance only). With the first pad (399 fF) an fs crossing trimmed to code 0 (``doc/failures.rst``). With the present pad the 40 crossings trim to codes 3 to 12.
    * - W10
      - At MIM low the steps shrink to about 14 MHz and code 15 cannot pull the highest corner back.
      - misses freq_trimmed
      - Units of 28.5 fF (3.6 um), steps 15 to 21 MHz at tt, and the pad centred for the asymmetric spread. sf_cold is a locked corner.
      - the freq_trimmed rows at the five corners and the samples; the trim at every crossing (extracted, capacitance only)
-     - Steps 13.8 to 25.7 MHz over the five corners (``band_sweep``). Trimmed error -11.6 to 4.4 MHz at the corners and 4.2 to 5.3 MHz on the samples (CI run of commit a8f9672). At the 40 crossings the trimmed error lies between -11.7 and 8.2 MHz with band codes 1 to 14, start-up at most 28.9 ns, tank amplitude 271 to 335 mV and buffer swing at least 167 mV (``doc/crossings.rst``).
+     - Steps 15.3 to 27.3 MHz over the five corners (``band_sweep``). Trimmed error -3.2 to 13.0 MHz at the corners and -6.3 to 3.3 MHz on the samples (CI run of commit 5fc2ef1). At the 40 crossings the trimmed error lies between -10.9 and 13.0 MHz with band codes 3 to 12, start-up at most 26.8 ns, tank amplitude 273 to 336 mV and buffer swing at least 180 mV (``doc/crossings.rst``).
    * - W11
      - At -40 C with MIM low the detector reads above its range and the trim stopped at step 1.
      - misses every trim row at a cold corner
@@ -269,7 +269,7 @@ The third review also found that the core's extraction hides series resistance, 
      - risks lock
      - ``tune_sweep`` reads 15 points from 0.2 to 1.6 V at codes 0, 8 and 15. varbias rises with temperature, so the inversion upturn, which comes nearer at hot corners, stays above 1.6 V.
      - the project's ``tuning_monotonic`` row at the five corners; ``make crossings``
-     - No fall at any corner. Kvco lies between 8.1 (ss_cold) and 295.9 MHz/V (sf_cold), and the span at code 15 between 83.9 (ss_hot) and 104.0 MHz (sf_cold). The crossings are in ``doc/crossings.rst``. Met.
+     - No fall at any corner. Kvco lies between 8.1 (ss_cold) and 295.9 MHz/V (sf_cold), and the span at code 15 between 83.9 (ss_hot) and 104.0 MHz (sf_cold). At the 40 crossings there is no fall either, with Kvco 8.1 to 298.2 MHz/V and the span at code 15 83.6 to 104.5 MHz (``doc/crossings.rst``). Met.
    * - Y4
      - The fallback biased the MIM-coupled gates to vss, where the pfet inverts once vtune passes abs(Vtp) and the tuning reverses.
      - misses a locked row

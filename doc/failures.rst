@@ -50,7 +50,7 @@ Budgets still missed
 Each budget of the plan that is still missed, with the row it protects and the run that shows that row still holds. Block figures are from ``make review``.
 
 - Tail droop from 0.4 V to 0.15 V on the tail node is 8.1% at ss_cold against 5% (``tail_ratio``, schematic). A single L = 0.5 um finger alone droops 8%, so the finger size sets it. It protects the tank amplitude, which the amp trim sets and which stays inside 200 to 400 mV at the five corners (tank_amplitude, Table 2 of the datasheet, sign-off run, extracted, capacitance only).
-- The bank's off state is 110 fF a side at ss_cold and 93 fF at ff_hot against a budget of 60 fF (``bank_steps``, schematic), since the 28.5 fF units leave about 7 fF each when off. It protects the bank's range and step, and ``band_sweep`` still places 2.45 GHz between codes 3.5 and 13.9 at the five corners with steps of 13.8 to 25.7 MHz (extracted, capacitance only, 376 fF pad).
+- The bank's off state is 110 fF a side at ss_cold and 93 fF at ff_hot against a budget of 60 fF (``bank_steps``, schematic), since the 28.5 fF units leave about 7 fF each when off. It protects the bank's range and step, and ``band_sweep`` still places 2.45 GHz between codes 3.1 and 12.2 at the five corners with steps of 15.3 to 27.3 MHz (extracted, capacitance only, 295 fF pad).
 - Varactor Q is 16.6 to 17.7 at vtune 0.2 V against 30, in accumulation at every corner (``varactor_cv``, schematic). The tank amplitude and start-up rows hold.
 - The common mode slews to within 20 mV of its final value in 2.9 ns at tt, 3.1 ns at ss_cold, 4.0 ns at ss_hot, 2.4 ns at ff_hot and 2.0 ns at sf_cold against a 2 ns budget (``startup_cm``, extracted, capacitance only). Start-up at mid codes in the same runs is still 32.0 ns at ss_cold and 33.3 ns at ss_hot, the slowest, each measured against the envelope over the last 10 ns of the 80 ns run. After trim the startup row holds at every corner (Table 2 of the datasheet).
 - The detector's offset has a sigma of 6.2 mV over ten samples at tt, about 17 mV of amplitude (first circuit). The trim still keeps the amplitude of the ten samples inside 200 to 400 mV (tank_amplitude_mismatch, Table 2 of the datasheet, sign-off run, extracted, capacitance only).

@@ -110,10 +110,10 @@ Other targets:
 | Target | What it runs |
 |---|---|
 | `make gmid` | gm/ID tables of the kit devices (`build/gmid/gmid.csv`) and `doc/gmid_ic.png` |
-| `make review` | the block benches behind `doc/design_review.rst`, each at its corner |
+| `make review` | the block benches behind `doc/design_review.rst`, each at its corner, and the frequency after wake (`wake_settle`) |
 | `make codes` | the trim at the five corners on the extracted core, written to `benches/trimmed_codes.csv` for the wake benches; run it again after any change to the core |
 | `make block BENCH=name CORNER=corner` | one block bench from `benches/blocks.toml` |
-| `make crossings` | the core's GDS, then each block's shortest bench and the trim at the 40 crossings of process, supply, temperature and MIM corner, written to `doc/crossings.rst` (about 55 minutes on 8 cores, not run by CI) |
+| `make crossings` | the core's GDS, then each block's shortest bench, the tuning sweep and the trim at the 40 crossings of process, supply, temperature and MIM corner, written to `doc/crossings.rst` (91 minutes on 8 cores, beside other jobs, not run by CI) |
 | `make layout` | the core's GDS, `build/gds/vco_core.gds`, from `layout/vco_core.py` |
 | `make layout-png` | `doc/vco_core_layout.png`, the plot of that layout |
 | `make model` | the model bench at the five corners, which fits the Verilog-A core to the extracted core (capacitance only) into `build/model` (about 15 minutes on 8 cores) |
