@@ -449,7 +449,7 @@ What is not verified
 
 Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 ns budget and the parts of the plan not built yet, among them the redraw of the core (``signoff/pending``). The points below were not run, or were run only in part, or miss a budget of the plan while the row it protects holds.
 
-- The CI run took 22 min 25 s on 8 cores, within the aim of 30 minutes. The trims at the five corners and on the ten samples take most of it.
+- The CI run took 22 min 25 s on 8 cores, within the aim of 30 minutes. The trims at the five corners and on the ten samples take most of it. A second ``.ci/run`` on a clean clone of commit b2d5344, which changes only documents, comments and the planted varactor slip's context after 5fc2ef1, gave the same figures and SIGNOFF PASS on both configurations but took 37 min 23 s, over the aim. Every bench ran about twice as long in it as in the first run on the same machine (the trim at tt 8 min against 4 min), and no other job of the project was running then.
 - Budgets of the plan that are still missed, each with the row that still holds (``doc/failures.rst``):
 
   - tail droop from 0.4 V to 0.15 V on the tail node, 8.1% at ss_cold against 5% (``tail_ratio``, schematic)
