@@ -131,7 +131,7 @@ Function
 Tuning
 ~~~~~~
 
-The varactor is a pair of pfet_01v8 devices, 50 um by 0.5 um a side, with their sources, drains and well on vtune. Their gates sit behind MIM couplers of 1.08 pF a side, five times the varactor's largest capacitance, with the top plate on the tank. The gates are biased through 21 kohm of poly a side from varbias, a node of the tail block that does not follow vdd: one NMOS diode in strong inversion fed with 80 uA from the mirror. varbias is 1.28 V at tt, 1.24 V at ss_cold, 1.40 V at ss_hot, 1.34 V at ff_hot and 1.17 V at sf_cold (operating point of the whole circuit, schematic). It rises with temperature, as the varactor's inversion upturn comes nearer, so the upturn stays above 1.6 V of vtune and the frequency rises with vtune over the whole range. In sleep the branch is off and a switch holds varbias at vdd.
+The varactor is a pair of pfet_01v8 devices, 50 um by 0.5 um a side, with their sources, drains and well on vtune. Their gates sit behind MIM couplers of 1.08 pF a side, five times the varactor's largest capacitance, with the top plate on the tank. The gates are biased through 21 kohm of poly a side from varbias, a node of the tail block that does not follow vdd: one NMOS diode in strong inversion fed with 80 uA from the mirror. varbias is 1.28 V at tt, 1.22 V at ss_cold, 1.37 V at ss_hot, 1.34 V at ff_hot and 1.16 V at sf_cold (operating point of the whole circuit at mid codes, schematic, from a scratch deck that is not kept). It rises with temperature, as the varactor's inversion upturn comes nearer, so the upturn stays above 1.6 V of vtune and the frequency rises with vtune over the whole range. In sleep the branch is off and a switch holds varbias at vdd.
 
 Note that the curve is steep near the middle of the range and flat at its low end, since 0.2 to 0.8 V of vtune puts the varactor in accumulation. The ``tune_sweep`` bench reads the frequency at 15 points from 0.2 to 1.6 V at codes 0, 8 and 15 (sign-off run, extracted core, capacitance only, amp code 8):
 
@@ -193,9 +193,9 @@ The tuning span at bank codes 0 and 15 from the ends alone is the ``tuning_span`
      - 2378.7
      - 2796.0
 
-Supply pushing at 0.9 V of tuning, at the codes the trim keeps, over the corner's supply plus and minus 50 mV, is 5.2 MHz/V at tt, 58.3 at ss_cold, 2.0 at ss_hot, -8.1 at ff_hot and 31.0 at sf_cold (``pushing``, sign-off run, extracted core, capacitance only). At ss_cold and sf_cold the supply moves the amplitude, because the tail sits in triode there, and the amplitude moves the frequency. The previous core, whose varactor gates sat on the tank, was pushed by -206.8 MHz/V at tt.
+Supply pushing at 0.9 V of tuning, at the codes the trim keeps, over the corner's supply plus and minus 50 mV, is 5.2 MHz/V at tt, 58.3 at ss_cold, 2.0 at ss_hot, -8.1 at ff_hot and 31.0 at sf_cold (``pushing``, sign-off run, extracted core, capacitance only). At ss_cold and sf_cold the supply moves the amplitude, because the tail sits in triode there, and the amplitude moves the frequency. The previous core, whose varactor gates sat on the tank, was pushed by -206.8 MHz/V at tt (the same bench run on that core before the change, with its trimmed codes, extracted core, capacitance only).
 
-At wake the tank common mode falls from its park, 0.34 to 0.46 V above its operating point, and drags the varactor gates down through the couplers. The gates then return to varbias through the bias resistors, so the frequency settles after the envelope does. The figures are in Sleep and wake timing.
+At wake the tank common mode falls from its park, 0.34 to 0.50 V above its balanced operating point (same scratch deck), and drags the varactor gates down through the couplers. The gates then return to varbias through the bias resistors, so the frequency settles after the envelope does. The figures are in Sleep and wake timing.
 
 .. figure:: tuning_curves.png
 

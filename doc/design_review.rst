@@ -261,7 +261,7 @@ The third review also found that the core's extraction hides series resistance, 
    * - X7
      - The varactor's gates rode the tank's common mode, which follows vdd, so the supply pushed the frequency by -153 to -219 MHz/V, and by -206.8 MHz/V at tt with the trimmed codes of the previous core (``pushing``, extracted, capacitance only).
      - degrades phase noise in use
-     - The gates sit behind 1.08 pF MIM couplers, five times the varactor's largest capacitance, with the top plate on the tank. They are biased through 21 kohm of poly a side from varbias, a diode in strong inversion fed with 80 uA from the mirror, 1.17 to 1.40 V above vss over the corners. In sleep the branch is off and a switch holds varbias and the gates at vdd.
+     - The gates sit behind 1.08 pF MIM couplers, five times the varactor's largest capacitance, with the top plate on the tank. They are biased through 21 kohm of poly a side from varbias, a diode in strong inversion fed with 80 uA from the mirror, 1.16 to 1.37 V above vss over the corners. In sleep the branch is off and a switch holds varbias and the gates at vdd.
      - the project's ``pushing`` row at the five corners, trimmed codes
      - 5.2 MHz/V at tt, 58.3 at ss_cold, 2.0 at ss_hot, -8.1 at ff_hot and 31.0 at sf_cold, against 100 MHz/V. At ss_cold the supply moves the amplitude, since the tail sits in triode there. Met.
    * - X8
@@ -273,6 +273,6 @@ The third review also found that the core's extraction hides series resistance, 
    * - Y4
      - The fallback biased the MIM-coupled gates to vss, where the pfet inverts once vtune passes abs(Vtp) and the tuning reverses.
      - misses a locked row
-     - The gates are biased from varbias, never below 1.17 V, through the bias resistors.
+     - The gates are biased from varbias, never below 1.16 V, through the bias resistors.
      - ``tune_sweep`` and the tuning_span row
      - As X8. Met.

@@ -193,11 +193,11 @@ That first CI run took 37 min 11 s on 8 cores, 893 s of it for the planted fault
 
 Varactor bias that fell with temperature
 ----------------------------------------
-The first bias for the MIM-coupled varactor gates was two NMOS diodes in moderate inversion, fed from the mirror. Their voltage falls about 1.2 mV/K, so varbias came to 1.56 V at ss_cold against 1.38 V at ff_hot. At ss_cold that put the steep part of the C-V at the top of vtune, and the tuning span at code 15 fell to 54 MHz (``tune_sweep``, schematic). The inversion upturn that the bias must keep out of the range moves the other way, nearer at hot corners. One diode in strong inversion (W = 2 um, L = 1.35 um at 80 uA) has the opposite slope: varbias is 1.17 V at sf_cold, 1.24 V at ss_cold, 1.28 V at tt, 1.34 V at ff_hot and 1.40 V at ss_hot, and the span at code 15 is at least 86 MHz on the extracted core.
+The first bias for the MIM-coupled varactor gates was two NMOS diodes in moderate inversion, fed from the mirror. Their voltage falls about 1.2 mV/K, so varbias came to 1.56 V at ss_cold against 1.38 V at ff_hot. At ss_cold that put the steep part of the C-V at the top of vtune, and the tuning span at code 15 fell to 54 MHz (``tune_sweep``, schematic). The inversion upturn that the bias must keep out of the range moves the other way, nearer at hot corners. One diode in strong inversion (W = 2 um, L = 1.35 um at 80 uA) has the opposite slope: varbias is 1.16 V at sf_cold, 1.22 V at ss_cold, 1.28 V at tt, 1.34 V at ff_hot and 1.37 V at ss_hot (the same scratch operating points), and the span at code 15 is at least 83.9 MHz (``tune_sweep``, sign-off run, extracted core, capacitance only).
 
 Varactor gates at wake
 ----------------------
-In sleep the keep-alive parks the tank common mode 0.34 to 0.46 V above its enabled operating point (whole circuit, operating points at the five corners, schematic). At wake it falls, and through the coupling MIMs it drags the varactor gates down with it. With the bias kept alive in sleep on 0.3 uA from the keeper, the gates' charge then came back through the bias resistors from varbias, which sagged from 1.43 to 1.18 V and recovered at about 70 mV per us. The frequency was 5 MHz high 100 ns after the en edge and still moving at 400 ns (tt, mid codes, schematic). The bias branch now runs only while enabled, at 80 uA, and in sleep a PMOS switch holds varbias and the gates at vdd, which the common mode's fall brings near varbias. The frequency is within 2.4 MHz of its final value 100 ns after the edge at tt, 3.8 MHz at ff_hot, where vdd lies furthest above the level the gates need, and 1 MHz at ss_cold, sf_cold and ss_hot (mid codes, schematic). A bias resistor of 14 kohm in place of 21 kohm halved these figures, at 4% more tank loss, and was not kept, to spare the start-up at ss_cold.
+In sleep the keep-alive parks the tank common mode 0.34 to 0.50 V above its enabled operating point (whole circuit, operating points at the five corners, schematic, a scratch deck that is not kept). At wake it falls, and through the coupling MIMs it drags the varactor gates down with it. With the bias kept alive in sleep on 0.3 uA from the keeper, the gates' charge then came back through the bias resistors from varbias, which sagged from 1.43 to 1.18 V and recovered at about 70 mV per us. The frequency was 5 MHz high 100 ns after the en edge and still moving at 400 ns (tt, mid codes, schematic). The bias branch now runs only while enabled, at 80 uA, and in sleep a PMOS switch holds varbias and the gates at vdd, which the common mode's fall brings near varbias. The frequency is within 2.4 MHz of its final value 100 ns after the edge at tt, 3.8 MHz at ff_hot, where vdd lies furthest above the level the gates need, and 1 MHz at ss_cold, sf_cold and ss_hot (mid codes, schematic). A bias resistor of 14 kohm in place of 21 kohm halved these figures, at 4% more tank loss, and was not kept, to spare the start-up at ss_cold.
 
 Tuning sweep read after a long settle
 -------------------------------------

@@ -346,7 +346,7 @@ def pmos_pair(sheet, y):
 def varactor(sheet, y):
     """Both halves with their gate bars below, stacked up to the met3 straps that run down to
     the couplers; then XRP and XRN across the axis, and varbias up to met4 at the axis.
-    Returns the lowest y used."""
+    Returns the gate bars' y, varbias's y and the lowest y used."""
     w, l, nf = VARACTOR["w"], VARACTOR["l"], VARACTOR["fingers"]
     half = nf * (l + SD) + SD
     gap = 1.2
