@@ -375,7 +375,7 @@ Phase noise
 
 The phase noise at 1 MHz offset is a Leeson estimate from .noise, not a simulated phase noise. ngspice has no periodic noise analysis, so the ``pnoise`` bench takes the noise current across the tank at the enabled operating point, at mid codes, and the tank's parallel loss from an AC run with the pair off. It then applies Leeson's formula with a 300 mV amplitude and the 6.5 nH coil. In the sign-off run (extracted core, capacitance only) the estimate is -109.1 to -111.5 dBc/Hz over the five corners, with a parallel loss of 749 to 774 ohm and a tank Q of 7.5 to 7.7. The figures at each corner are in Table 2. The row is a stretch row of the specification (-105 dBc/Hz) and gates nothing.
 
-Note that the noise is taken at the balanced bias point and not over the cycle, and at mid codes and an assumed 300 mV rather than at the trimmed codes and amplitude.
+Note that the noise is taken at the balanced bias point and not over the cycle, and at mid codes and an assumed 300 mV rather than at the trimmed codes and amplitude. The estimate also leaves out low-frequency noise on the varactor gates (varbias) and on vtune, which modulates the frequency through Kvco. That term was not estimated, and the macro's phase noise can be well above this figure.
 
 Behavioural model
 -----------------
@@ -472,7 +472,7 @@ Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 n
 - Over ten mismatch samples at tt the kept value lies within -2.5 and +4.8 mV of the enabled one (sigma 2.4 mV), and the restore's offset within -2.1 and +3.7 mV (sigma 2.1 mV) (``restore_step``, schematic). Mismatch was not combined with the other corners, where the kept value already sits up to 7.6 mV from the enabled one, so a sample beyond the keeper's 15 mV band is possible there. The wake rows judge the band's edges, not beyond them.
 - The detector offset was measured on the first circuit only, and mismatch was run only on the trim rows, with ten fixed-seed samples at tt.
 - Only the core is drawn. The coil is a lumped model with no layout, and the buffer and detector are schematics with estimated wire loads. The extraction holds capacitance only. Antenna and density rules were not run on the core.
-- The phase noise is an estimate from .noise, as described above.
+- The phase noise is an estimate of the tank's own noise from .noise. Frequency noise from varbias and vtune is not estimated.
 - The trim procedure has run only against ngspice. No interface to a tester is written, and the time that the trim takes in production is not known.
 - Away from 0.9 V the model's frequency differs from the extracted core's (capacitance only) by up to 0.64% (band codes 0 to 15 at 0.2 and 1.6 V, tt, ``doc/model_records.rst``), and below amp code 3 the model barely oscillates at ss_cold and ss_hot. Neither was checked against the transistors over the whole range.
 - The tuning curves, the amplitude against amp code, the start-up envelopes and the trim's steps in the plots come from the model. Only its frequency over the 16 band codes at 0.9 V is held to a limit (at tt), and its amplitude and start-up time are compared with the transistors' at mid codes only.
