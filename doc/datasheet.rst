@@ -472,7 +472,7 @@ Both sign-off runs end in SIGNOFF PASS. The pending list holds the restore's 2 n
 - Over ten mismatch samples at tt the kept value lies within -2.5 and +4.8 mV of the enabled one (sigma 2.4 mV), and the restore's offset within -2.1 and +3.7 mV (sigma 2.1 mV) (``restore_step``, schematic). Mismatch was not combined with the other corners, where the kept value already sits up to 7.6 mV from the enabled one, so a sample beyond the keeper's 15 mV band is possible there. The wake rows judge the band's edges, not beyond them.
 - The detector offset was measured on the first circuit only, and mismatch was run only on the trim rows, with ten fixed-seed samples at tt.
 - Only the core is drawn. The coil is a lumped model with no layout, and the buffer and detector are schematics with estimated wire loads. The extraction holds capacitance only. Antenna and density rules were not run on the core.
-- The phase noise is an estimate of the tank's own noise from .noise. Frequency noise from varbias and vtune is not estimated.
+- The phase noise is an estimate from the noise current across the tank at the carrier (.noise). Frequency noise from varbias and vtune is not estimated.
 - The trim procedure has run only against ngspice. No interface to a tester is written, and the time that the trim takes in production is not known.
 - Away from 0.9 V the model's frequency differs from the extracted core's (capacitance only) by up to 0.64% (band codes 0 to 15 at 0.2 and 1.6 V, tt, ``doc/model_records.rst``), and below amp code 3 the model barely oscillates at ss_cold and ss_hot. Neither was checked against the transistors over the whole range.
 - The tuning curves, the amplitude against amp code, the start-up envelopes and the trim's steps in the plots come from the model. Only its frequency over the 16 band codes at 0.9 V is held to a limit (at tt), and its amplitude and start-up time are compared with the transistors' at mid codes only.

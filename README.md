@@ -37,7 +37,7 @@ Every figure below comes from the sign-off run of one `.ci/run` on a clean clone
 | slowest wake after a sleep (ns) | at most 40 | 17.6 | 34.4 | 18.5 | 17.7 | 20.1 |
 | supply current, mid codes (mA) | at most 1.2 | 0.837 | | | | |
 | disabled current (uA) | at most 2 | | | | 1.26 | |
-| phase noise at 1 MHz, Leeson estimate of the tank's noise only (dBc/Hz) | stretch, -105 | -109.8 | -111.5 | -109.3 | -109.1 | -111.0 |
+| phase noise at 1 MHz, Leeson estimate of the noise across the tank only (dBc/Hz) | stretch, -105 | -109.8 | -111.5 | -109.3 | -109.1 | -111.0 |
 | model frequency error, 16 codes (%) | at most 0.5 | 0.39 | | | | |
 
 On ten fixed-seed mismatch samples at tt the trimmed error lies between -6.3 and 3.3 MHz and the amplitude between 280 and 328 mV. The slowest wake is the worst of the project's wake rows at that corner: the kept state, each edge of the keeper's band, vtune at 0.2 and 1.6 V, and at tt and ss_cold sleeps of 10 to 100 ns. The core alone passes DRC and LVS in its own configuration (`signoff run signoff/core.toml`, SIGNOFF PASS in the same CI run). A second CI run on commit b2d5344 gave the same figures. `doc/datasheet.rst` gives every row at each corner, the design and what is not verified, and `signoff/pending` lists what is not met or not built yet, among them the RF redraw of the core.
